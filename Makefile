@@ -1,0 +1,30 @@
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := nvc ad_pass ad_comp bias zc_comp flip_drv flip_sw ls_down
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists rtl test signoff power clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem exits with no netlist where HOME lacks .xschem
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+clean:
+	rm -rf build
+
+rtl: build/rtl/flip_cal_cosim.vvp
+
+build/rtl/flip_cal_cosim.vvp: rtl/flip_cal.sv rtl/flip_cal_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+test: all
+	python3 -m pytest -q tests
+
+power: all
+	signoff sim signoff/enkflipbridge.toml power --corner typical

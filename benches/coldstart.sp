@@ -1,0 +1,18 @@
+cold start from an empty rail with the logic rail off
+.model flip_cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/flip_cal_cosim.vvp"]
+.include $ROOT/spice/enkflipbridge.spice
+
+* Voc = 2.0 V, Cr = 1 uF and nothing holding the rail
+.param voc=2.0 phase=0 vrail=0 rhold=1e12 cr=1u logic_on=0 flip_on=0 code_load_on=0
+.param code_bit0=0 code_bit1=0 code_bit2=0 code_bit3=0 code_bit4=0 code_bit5=0
+.include $ROOT/benches/rig/ip_bench.cir
+.ic v(rail)=0 v(pzp)=0 v(pzn)=0
+
+.control
+save v(rail)
+tran 1u 80m 0 20u
+meas tran start when v(rail)=1.5 rise=1
+let start_ms = start * 1e3
+print start_ms
+.endc
+.end

@@ -1,0 +1,28 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from enkflip import MeasurementError, rig
+from enkflip.runs import calibrate, whole_cycles
+
+# drain current of the pass device, positive from VNVC into VR
+PASS_CURRENT = "@m.xdut.xpass.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]"
+
+
+def main():
+    corner = rig.Corner()
+    code, _ = calibrate(corner, corner.vdd, "trim")
+    figures = whole_cycles(corner, code, corner.vdd, "cycles", PASS_CURRENT)
+    for name in ("net_power_ratio", "reverse_charge_pct", "control_ua", "ad_pulses", "logic_power_uw"):
+        rig.printed(name, figures[name])
+    rig.printed("code", code)
+    rig.printed("cosim_reversals", figures["reversals"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"power bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,92 @@
+import numpy as np
+
+from . import MeasurementError
+from .waveform import integral, mean, window
+
+
+def available_power(cp, frequency, voc):
+    """Pavs = Cp f Voc^2, the most a plain bridge can deliver."""
+    if cp <= 0 or frequency <= 0 or voc <= 0:
+        raise MeasurementError("Pavs needs positive Cp, f and Voc")
+    return cp * frequency * voc**2
+
+
+def net_power(time, rail, delivered, control, start, stop):
+    """Power into the rail less the control current drawn from it, averaged over [start, stop]."""
+    return mean(time, rail * (delivered - control), start, stop)
+
+
+def split_charge(time, current, start, stop):
+    """Forward (positive) and reverse (negative) charge, with zero crossings interpolated in."""
+    t, i = window(time, current, start, stop)
+    crossing = np.nonzero(i[:-1] * i[1:] < 0)[0]
+    share = i[crossing] / (i[crossing] - i[crossing + 1])
+    t = np.insert(t, crossing + 1, t[crossing] + share * (t[crossing + 1] - t[crossing]))
+    i = np.insert(i, crossing + 1, 0.0)
+    forward = integral(t, np.clip(i, 0, None), t[0], t[-1])
+    reverse = integral(t, np.clip(-i, 0, None), t[0], t[-1])
+    return forward, reverse
+
+
+def reverse_charge_pct(time, current, start, stop):
+    forward, reverse = split_charge(time, current, start, stop)
+    if forward <= 0:
+        raise MeasurementError("no forward charge in the window")
+    return 100.0 * reverse / forward
+
+
+def rising_edges(time, values, low, high):
+    """Times at which the signal passes high after last being below low (hysteresis)."""
+    if not low < high:
+        raise MeasurementError("edge thresholds must have low below high")
+    edges, armed = [], values[0] < low
+    for index in range(1, len(values)):
+        if armed and values[index] >= high:
+            previous = values[index - 1]
+            share = (high - previous) / (values[index] - previous)
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+            armed = False
+        elif values[index] < low:
+            armed = True
+    return edges
+
+
+def pulses_per_window(time, values, low, high, windows):
+    """Number of pulses that start in each window; a pulse already high at a window's start counts there."""
+    edges = rising_edges(time, values, low, high)
+    counts = []
+    for start, stop in windows:
+        if not time[0] <= start < stop <= time[-1]:
+            raise MeasurementError(f"window {start:g} to {stop:g} s is not inside the run")
+        already = np.interp(start, time, values) >= high
+        counts.append(int(already) + sum(start < edge <= stop for edge in edges))
+    return counts
+
+
+def worst_count(counts, target=1):
+    """The count farthest from target; of two equally far, the larger."""
+    if not counts:
+        raise MeasurementError("no windows to judge")
+    return max(counts, key=lambda count: (abs(count - target), count))
+
+
+def flip_efficiency(time, voltage, before, after, least=0.1):
+    """|V after| / |V before| of one flip of the transducer voltage."""
+    if not before < after:
+        raise MeasurementError("the flip must end after it starts")
+    if not (time[0] <= before and after <= time[-1]):
+        raise MeasurementError("the flip lies outside the run")
+    start = float(np.interp(before, time, voltage))
+    end = float(np.interp(after, time, voltage))
+    if abs(start) < least:
+        raise MeasurementError(f"{start:.3g} V before the flip is too small to judge")
+    if start * end >= 0:
+        raise MeasurementError(f"the flip did not invert the voltage ({start:.3g} V to {end:.3g} V)")
+    return abs(end) / abs(start)
+
+
+def worst_lowest(figures):
+    """The lowest figure, for rows with a minimum."""
+    if not figures:
+        raise MeasurementError("no figures to judge")
+    return min(figures)

@@ -1,0 +1,79 @@
+import math
+import os
+from pathlib import Path
+
+from . import MeasurementError
+from .ngspice import environment
+
+ROOT = Path(__file__).resolve().parents[1]
+LOGIC = ROOT / "build" / "rtl" / "flip_cal_cosim.vvp"
+CP = 100e-9
+FREQUENCY = 100.0
+
+
+class Corner:
+    """What signoff sets for a command bench: the corner, its rail and the files to include."""
+
+    def __init__(self):
+        self.name = environment("SIGNOFF_CORNER")
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.header = environment("SIGNOFF_HEADER")
+        self.netlist = environment("SIGNOFF_NETLIST")
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.vlogic = float(environment("SIGNOFF_VLOGIC"))
+
+
+def link_logic(folder):
+    """ngspice lowers the case of sim_args, so the logic is linked under a lower-case name."""
+    if not LOGIC.is_file():
+        raise MeasurementError(f"{LOGIC} is missing: run make rtl first")
+    link = Path(folder) / "flip_cal_cosim.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(LOGIC)
+    return link.name
+
+
+def code_bits(code):
+    if not 0 <= code <= 63:
+        raise MeasurementError(f"code {code} is not 6 bits")
+    return {f"code_bit{bit}": (code >> bit) & 1 for bit in range(6)}
+
+
+def phase_for_end(end, polarity):
+    """Source phase in degrees whose current reaches zero at `end` after a half cycle of that polarity."""
+    degrees = -360.0 * FREQUENCY * end
+    return degrees + 180.0 if polarity > 0 else degrees
+
+
+def deck(corner, title, parameters, initial, control):
+    """A whole-IP deck: header, cells, the top level, the bench circuit and a control block."""
+    lines = [title,
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             f".include {ROOT / 'spice' / 'enkflipbridge.spice'}",
+             f'.model flip_cal_logic d_cosim simulation="ivlng" sim_args=["./{link_logic(corner.folder)}"]',
+             ".param " + " ".join(f"{name}={value:.9g}" for name, value in parameters.items()),
+             f".include {ROOT / 'benches' / 'rig' / 'ip_bench.cir'}"]
+    if initial:
+        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_code(table, time):
+    """The 6-bit code on CODE0..5 at a time, with each bit judged against half the logic rail."""
+    code = 0
+    for bit in range(6):
+        level = table.at(f"v(code{bit})", time)
+        high = table.at("v(vdd)", time)
+        if abs(level - high / 2) < 0.2 * high:
+            raise MeasurementError(f"CODE{bit} sits at {level:.3g} V, between the levels")
+        code |= (level > high / 2) << bit
+    return code
+
+
+def printed(name, value, digits=6):
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not finite")
+    print(f"{name} = {value:.{digits}g}", flush=True)

@@ -1,0 +1,108 @@
+from . import MeasurementError
+from . import measure, rig, trim
+from .ngspice import reversals, run
+from .waveform import integral, read_table
+
+CONDUCTION_END = 20e-6
+FLIP_RUN = 95e-6
+DROP = 0.008
+
+
+def one_flip(corner, code, polarity, vrail, name):
+    """About 100 us of the whole IP around one conduction end, with `code` loaded after reset.
+
+    Returns the code before and after the flip, the flip's efficiency and
+    the charge drawn from the rail while the switch was on.
+    """
+    parameters = {"voc": 1.0, "phase": rig.phase_for_end(CONDUCTION_END, polarity), "vrail": vrail,
+                  "rhold": 0.5, "logic_on": 1, "cr": 1e-6, "flip_on": 1, "code_load_on": 1, **rig.code_bits(code)}
+    high = vrail + DROP
+    initial = {"pzp": high, "pzn": 0.0} if polarity > 0 else {"pzp": 0.0, "pzn": high}
+    table_name = f"{name}.txt"
+    vectors = ("v(pzp) v(pzn) v(vdd) v(xdut.flip_a) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) "
+               "i(vmeter_vr) i(vmeter_vcc)")
+    control = [f"save {vectors}", f"tran 10n {FLIP_RUN} 0 50n", f"wrdata {table_name} {vectors}"]
+    log = run(rig.deck(corner, f"one flip at code {code}", parameters, initial, control), corner.folder, name)
+    table = read_table(corner.folder / table_name)
+
+    loaded = rig.read_code(table, 10e-6)
+    if loaded != code:
+        raise MeasurementError(f"{name}: code {code} was not loaded (read {loaded})")
+    flips = measure.rising_edges(table.time, table["v(xdut.flip_a)"], 0.3 * corner.vlogic, 0.7 * corner.vlogic)
+    if len(flips) != 1:
+        raise MeasurementError(f"{name}: {len(flips)} flips where one was expected")
+    start = flips[0]
+    done = start + (code + 3) * 1e-6 + 5e-6
+    if done > table.time[-1]:
+        raise MeasurementError(f"{name}: the flip at code {code} does not finish inside the run")
+    voltage = table["v(pzp)"] - table["v(pzn)"]
+    efficiency = measure.flip_efficiency(table.time, voltage, start - 0.2e-6, done)
+    # the VR pin current is positive into the rail, so the rail's draw is its negative part
+    delivered, drawn = measure.split_charge(table.time, table["i(vmeter_vr)"], start, done)
+    after = rig.read_code(table, table.time[-1] - 1e-6)
+    return {"code": code, "after": after, "step": trim.step_from_codes(code, after), "efficiency": efficiency,
+            "start": start, "rail_charge": drawn, "reversals": reversals(log), "table": table}
+
+
+def calibrate(corner, vrail, name, runs=12):
+    """The trim search: one-flip runs from code 24, alternating polarity, until the sign turns."""
+    results = []
+
+    def step_after(code):
+        polarity = 1 if len(results) % 2 == 0 else -1
+        result = one_flip(corner, code, polarity, vrail, f"{name}_{len(results):02d}")
+        results.append(result)
+        print(f"trim: code {code} polarity {polarity:+d} steps {result['step']:+d} "
+              f"efficiency {result['efficiency']:.4f}", flush=True)
+        return result["step"]
+
+    code, _ = trim.walk(step_after, runs=runs)
+    return code, results
+
+
+PERIOD = 1.0 / rig.FREQUENCY
+MEASURED = (PERIOD + 0.2e-3, 2 * PERIOD + 0.2e-3)
+
+
+def whole_cycles(corner, code, vrail, name, pass_current, eta=0.65):
+    """A pre-charged settling cycle and a measured cycle of the whole IP at Voc = 1.0 V.
+
+    The run starts at a current zero just after a flip, with Cp holding
+    eta vrail, and the measured cycle starts after the second flip.
+    """
+    parameters = {"voc": 1.0, "phase": 0.0, "vrail": vrail, "rhold": 0.5, "logic_on": 1, "cr": 1e-6, "flip_on": 1, "code_load_on": 1,
+                  **rig.code_bits(code)}
+    initial = {"pzp": eta * vrail, "pzn": 0.0}
+    table_name = f"{name}.txt"
+    stop = MEASURED[1] + 0.05e-3
+    vectors = (f"v(rail) v(vdd) v(xdut.on) i(vmeter_vr) i(vmeter_vcc) i(vmeter_vdd) {pass_current} "
+               "v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)")
+    control = [f"save {vectors}", f"tran 20n {stop} 0 2u", f"wrdata {table_name} {vectors}"]
+    log = run(rig.deck(corner, f"whole IP at code {code}", parameters, initial, control), corner.folder, name)
+    table = read_table(corner.folder / table_name)
+
+    start, stop = MEASURED
+    time = table.time
+    rail = table["v(rail)"]
+    # meters read positive from the IP into the rail (VR) and from the rail into the IP (VCC, VDD)
+    delivered = table["i(vmeter_vr)"]
+    control_current = table["i(vmeter_vcc)"]
+    net = measure.net_power(time, rail, delivered, control_current, start, stop)
+    available = measure.available_power(rig.CP, rig.FREQUENCY, 1.0)
+    half = PERIOD / 2
+    on = table["v(xdut.on)"]
+    counts = measure.pulses_per_window(time, on, 0.3 * vrail, 0.7 * vrail, [(start, start + half), (start + half, stop)])
+    # the pass current, probed inside the device, must carry what reaches the rail
+    forward, _ = measure.split_charge(time, table[pass_current], start, stop)
+    rail_charge = integral(time, delivered, start, stop)
+    if not 0.8 * rail_charge < forward < 1.2 * rail_charge:
+        raise MeasurementError(f"{name}: the pass carried {forward:.3g} C forward against {rail_charge:.3g} C into the rail")
+    return {
+        "net_power_ratio": net / available,
+        "reverse_charge_pct": measure.reverse_charge_pct(time, table[pass_current], start, stop),
+        "control_ua": measure.mean(time, control_current, start, stop) * 1e6,
+        "ad_pulses": measure.worst_count(counts),
+        "logic_power_uw": measure.mean(time, table["v(vdd)"] * table["i(vmeter_vdd)"], start, stop) * 1e6,
+        "code_end": rig.read_code(table, time[-1]),
+        "reversals": reversals(log),
+    }
