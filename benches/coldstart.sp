@@ -9,10 +9,16 @@ cold start from an empty rail with the logic rail off
 .ic v(rail)=0 v(pzp)=0 v(pzn)=0
 
 .control
-save v(rail)
+save v(rail) v(xdut.ibad)
 tran 1u 80m 0 20u
-meas tran start when v(rail)=1.5 rise=1
-let start_ms = start * 1e3
+
+* the bias has started once the active diode's reference diode carries its current
+meas tran rail_up when v(rail)=1.5 rise=1
+meas tran bias_up when v(xdut.ibad)=0.5 rise=1
+let start_ms = 1e3 * rail_up
+if bias_up gt rail_up
+  let start_ms = 1e3 * bias_up
+end
 print start_ms
 .endc
 .end

@@ -9,7 +9,7 @@ from enkflip.runs import calibrate, one_flip
 
 def main():
     corner = rig.Corner()
-    code, _ = calibrate(corner, corner.vdd, "trim")
+    code, trims = calibrate(corner, corner.vdd, "trim")
     trimmed = one_flip(corner, code, 1, corner.vdd, "flip_trimmed")
     reset = one_flip(corner, 24, 1, corner.vdd, "flip_code24")
     rig.printed("efficiency", trimmed["efficiency"])
@@ -17,6 +17,7 @@ def main():
     rig.printed("code", code)
     rig.printed("rail_charge_flip_nc", trimmed["rail_charge"] * 1e9)
     rig.printed("cosim_reversals", trimmed["reversals"] + reset["reversals"])
+    rig.printed("solver_retries", trimmed["retries"] + reset["retries"] + sum(run["retries"] for run in trims))
 
 
 if __name__ == "__main__":

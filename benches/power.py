@@ -12,12 +12,13 @@ PASS_CURRENT = "@m.xdut.xpass.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]"
 
 def main():
     corner = rig.Corner()
-    code, _ = calibrate(corner, corner.vdd, "trim")
+    code, trims = calibrate(corner, corner.vdd, "trim")
     figures = whole_cycles(corner, code, corner.vdd, "cycles", PASS_CURRENT)
     for name in ("net_power_ratio", "reverse_charge_pct", "control_ua", "ad_pulses", "logic_power_uw"):
         rig.printed(name, figures[name])
     rig.printed("code", code)
     rig.printed("cosim_reversals", figures["reversals"])
+    rig.printed("solver_retries", figures["retries"] + sum(run["retries"] for run in trims))
 
 
 if __name__ == "__main__":

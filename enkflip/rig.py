@@ -46,7 +46,7 @@ def phase_for_end(end, polarity):
     return degrees + 180.0 if polarity > 0 else degrees
 
 
-def deck(corner, title, parameters, initial, control):
+def deck(corner, title, parameters, initial, control, options="abstol=1e-13"):
     """A whole-IP deck: header, cells, the top level, the bench circuit and a control block."""
     lines = [title,
              f".include {corner.header}",
@@ -55,6 +55,7 @@ def deck(corner, title, parameters, initial, control):
              f'.model flip_cal_logic d_cosim simulation="ivlng" sim_args=["./{link_logic(corner.folder)}"]',
              ".param " + " ".join(f"{name}={value:.9g}" for name, value in parameters.items()),
              f".include {ROOT / 'benches' / 'rig' / 'ip_bench.cir'}"]
+    lines.append(f".option {options}")
     if initial:
         lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]

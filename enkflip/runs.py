@@ -3,9 +3,23 @@ from . import measure, rig, trim
 from .ngspice import reversals, run
 from .waveform import integral, read_table
 
-CONDUCTION_END = 20e-6
-FLIP_RUN = 95e-6
-DROP = 0.008
+# a tight abstol takes the solver through the body-diode tail of an early
+# switch-off; where a run still stalls, the next settings are tried in turn
+SOLVER_OPTIONS = ("abstol=1e-13", "abstol=1e-13 gmin=1e-11", "method=gear abstol=1e-13")
+CONDUCTION_END = 30e-6
+FLIP_RUN = 85e-6
+DROP = 0.010
+
+
+def simulate(corner, title, parameters, initial, control, name):
+    """Run a whole-IP deck, trying the next solver settings only where the timestep collapsed."""
+    for attempt, options in enumerate(SOLVER_OPTIONS):
+        try:
+            return run(rig.deck(corner, title, parameters, initial, control, options), corner.folder, name), attempt
+        except MeasurementError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(SOLVER_OPTIONS) - 1:
+                raise
+            print(f"{name}: timestep collapsed with {options}, trying again", flush=True)
 
 
 def one_flip(corner, code, polarity, vrail, name):
@@ -21,8 +35,8 @@ def one_flip(corner, code, polarity, vrail, name):
     table_name = f"{name}.txt"
     vectors = ("v(pzp) v(pzn) v(vdd) v(xdut.flip_a) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) "
                "i(vmeter_vr) i(vmeter_vcc)")
-    control = [f"save {vectors}", f"tran 10n {FLIP_RUN} 0 50n", f"wrdata {table_name} {vectors}"]
-    log = run(rig.deck(corner, f"one flip at code {code}", parameters, initial, control), corner.folder, name)
+    control = [f"save {vectors}", f"tran 10n {FLIP_RUN + code * 1e-6:.6g} 0 50n", f"wrdata {table_name} {vectors}"]
+    log, retries = simulate(corner, f"one flip at code {code}", parameters, initial, control, name)
     table = read_table(corner.folder / table_name)
 
     loaded = rig.read_code(table, 10e-6)
@@ -41,7 +55,7 @@ def one_flip(corner, code, polarity, vrail, name):
     delivered, drawn = measure.split_charge(table.time, table["i(vmeter_vr)"], start, done)
     after = rig.read_code(table, table.time[-1] - 1e-6)
     return {"code": code, "after": after, "step": trim.step_from_codes(code, after), "efficiency": efficiency,
-            "start": start, "rail_charge": drawn, "reversals": reversals(log), "table": table}
+            "start": start, "rail_charge": drawn, "reversals": reversals(log), "retries": retries, "table": table}
 
 
 def calibrate(corner, vrail, name, runs=12):
@@ -78,7 +92,7 @@ def whole_cycles(corner, code, vrail, name, pass_current, eta=0.65):
     vectors = (f"v(rail) v(vdd) v(xdut.on) i(vmeter_vr) i(vmeter_vcc) i(vmeter_vdd) {pass_current} "
                "v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)")
     control = [f"save {vectors}", f"tran 20n {stop} 0 2u", f"wrdata {table_name} {vectors}"]
-    log = run(rig.deck(corner, f"whole IP at code {code}", parameters, initial, control), corner.folder, name)
+    log, retries = simulate(corner, f"whole IP at code {code}", parameters, initial, control, name)
     table = read_table(corner.folder / table_name)
 
     start, stop = MEASURED
@@ -105,4 +119,22 @@ def whole_cycles(corner, code, vrail, name, pass_current, eta=0.65):
         "logic_power_uw": measure.mean(time, table["v(vdd)"] * table["i(vmeter_vdd)"], start, stop) * 1e6,
         "code_end": rig.read_code(table, time[-1]),
         "reversals": reversals(log),
+        "retries": retries,
     }
+
+
+def restart(corner, vrail, name, cycles=4):
+    """The whole IP from reset with Cp discharged; vibration cycles until the active diode first conducts."""
+    parameters = {"voc": 1.0, "phase": 0.0, "vrail": vrail, "rhold": 0.5, "logic_on": 1, "cr": 1e-6, "flip_on": 1,
+                  "code_load_on": 0, **rig.code_bits(0)}
+    table_name = f"{name}.txt"
+    vectors = "v(rail) v(vdd) v(xdut.on) v(xdut.flip_a)"
+    control = [f"save {vectors}", f"tran 20n {cycles * PERIOD} 0 2u", f"wrdata {table_name} {vectors}"]
+    log, retries = simulate(corner, "restart from reset", parameters, {"pzp": 0.0, "pzn": 0.0}, control, name)
+    table = read_table(corner.folder / table_name)
+    conducts = measure.rising_edges(table.time, table["v(xdut.on)"], 0.3 * vrail, 0.7 * vrail)
+    if not conducts:
+        raise MeasurementError(f"{name}: no conduction within {cycles} cycles")
+    flips = measure.rising_edges(table.time, table["v(xdut.flip_a)"], 0.3 * corner.vlogic, 0.7 * corner.vlogic)
+    return {"cycles": conducts[0] / PERIOD, "flips": sum(flip < conducts[0] for flip in flips),
+            "reversals": reversals(log), "retries": retries}

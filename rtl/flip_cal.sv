@@ -142,6 +142,7 @@ module flip_cal #(
   end
 
   // interval timing of pzp_low
+  logic [1:0]  warm;
   logic        low_last;
   logic        edge_seen;
   logic        opened_by_flip;
@@ -151,11 +152,13 @@ module flip_cal #(
   logic [13:0] length_high, length_low;
   logic        valid_high, valid_low;
 
-  wire edge_now  = low != low_last;
+  // edges count once the synchroniser holds real data after reset
+  wire edge_now  = low != low_last && warm == 2'd3;
   wire edge_flip = busy && step <= {1'b0, width} + 7'd3;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      warm           <= '0;
       low_last       <= 1'b0;
       edge_seen      <= 1'b0;
       opened_by_flip <= 1'b0;
@@ -166,6 +169,8 @@ module flip_cal #(
       valid_low      <= 1'b0;
     end else begin
       low_last <= low;
+      if (warm != 2'd3)
+        warm <= warm + 2'd1;
       if (edge_now) begin
         // an interval cut short by a restart flip would halve the estimate,
         // so only intervals opened and closed by the same kind of edge count

@@ -9,15 +9,23 @@ module flip_cal_cosim (
 
   initial $display("flip_cal_cosim: icarus started");
 
+  // an analog level between the bridge's thresholds arrives as x; the
+  // synchronisers of the silicon resolve it, here to 0
+  logic [12:0] settled;
+
+  always_comb
+    for (int bit_index = 0; bit_index < 13; bit_index++)
+      settled[bit_index] = din[bit_index] === 1'b1;
+
   flip_cal core (
-    .clk      (din[12]),
-    .rst_n    (din[11]),
-    .flip_en  (din[10]),
-    .ad_on_n  (din[9]),
-    .pzp_low  (din[8]),
-    .sign     (din[7]),
-    .code_load(din[6]),
-    .code_in  (din[5:0]),
+    .clk      (settled[12]),
+    .rst_n    (settled[11]),
+    .flip_en  (settled[10]),
+    .ad_on_n  (settled[9]),
+    .pzp_low  (settled[8]),
+    .sign     (settled[7]),
+    .code_load(settled[6]),
+    .code_in  (settled[5:0]),
     .flipx    (dout[9]),
     .flipn    (dout[8]),
     .flip     (dout[7]),

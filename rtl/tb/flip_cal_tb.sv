@@ -166,6 +166,16 @@ module flip_cal_tb;
     clocks(8000);
     check("restart disarmed for a period after a conduction end", flips_seen == 0);
 
+    // the interval cut by a reset is no measurement: one edge after reset
+    // gives nothing to predict from
+    pzp_low = 1;
+    rst_n = 0; clocks(2); rst_n = 1;
+    flips_seen = 0;
+    clocks(2000);
+    pzp_low = 0;
+    clocks(4000);
+    check("no restart flip from the interval cut by reset", flips_seen == 0);
+
     $display("failures = %0d", failures);
     $finish;
   end

@@ -1,0 +1,24 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from enkflip import MeasurementError, rig
+from enkflip.runs import restart
+
+
+def main():
+    corner = rig.Corner()
+    figures = restart(corner, corner.vdd, "restart")
+    rig.printed("cycles", figures["cycles"])
+    rig.printed("flips_before", figures["flips"])
+    rig.printed("cosim_reversals", figures["reversals"])
+    rig.printed("solver_retries", figures["retries"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"restart bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
