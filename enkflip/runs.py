@@ -7,7 +7,7 @@ from .waveform import integral, read_table
 # switch-off; where a run still stalls, the next settings are tried in turn
 SOLVER_OPTIONS = ("abstol=1e-13", "abstol=1e-13 gmin=1e-11", "method=gear abstol=1e-13")
 CONDUCTION_END = 30e-6
-FLIP_RUN = 85e-6
+FLIP_RUN = 100e-6
 DROP = 0.010
 
 
