@@ -1012,9 +1012,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 930 0 1 {name=l217 lab=SL}
 C {devices/lab_pin.sym} 1020 960 0 0 {name=l218 lab=CK}
-C {devices/lab_pin.sym} 1060 990 0 1 {name=l219 lab=MB}
+C {devices/lab_pin.sym} 1060 990 0 1 {name=l219 lab=MBD}
 C {devices/lab_pin.sym} 1060 960 0 1 {name=l220 lab=VSS}
-T {slave gate, open after the sample} 1000 1010 0 0 0.2 0.2 {}
+T {slave gate, fed by the master buffer} 1000 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1480 960 0 0 {name=MT3P
 L=0.5
 W=0.84
@@ -1031,9 +1031,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1500 990 0 1 {name=l221 lab=SL}
 C {devices/lab_pin.sym} 1460 960 0 0 {name=l222 lab=CKB}
-C {devices/lab_pin.sym} 1500 930 0 1 {name=l223 lab=MB}
+C {devices/lab_pin.sym} 1500 930 0 1 {name=l223 lab=MBD}
 C {devices/lab_pin.sym} 1500 960 0 1 {name=l224 lab=VDD}
-T {slave gate, open after the sample} 1440 1010 0 0 0.2 0.2 {}
+T {slave gate, fed by the master buffer} 1440 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1920 960 0 0 {name=MS1P
 L=0.5
 W=0.84
@@ -1186,3 +1186,41 @@ C {devices/lab_pin.sym} 1900 1200 0 0 {name=l254 lab=SB}
 C {devices/lab_pin.sym} 1940 1230 0 1 {name=l255 lab=VSS}
 C {devices/lab_pin.sym} 1940 1200 0 1 {name=l256 lab=VSS}
 T {twice minimum for the sign wire} 1880 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2360 1200 0 0 {name=MBDP
+L=0.5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2380 1230 0 1 {name=l257 lab=MBD}
+C {devices/lab_pin.sym} 2340 1200 0 0 {name=l258 lab=M}
+C {devices/lab_pin.sym} 2380 1170 0 1 {name=l259 lab=VDD}
+C {devices/lab_pin.sym} 2380 1200 0 1 {name=l260 lab=VDD}
+T {master buffer, slave charge stays off the master loop} 2320 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1200 0 0 {name=MBDN
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 1170 0 1 {name=l261 lab=MBD}
+C {devices/lab_pin.sym} 2780 1200 0 0 {name=l262 lab=M}
+C {devices/lab_pin.sym} 2820 1230 0 1 {name=l263 lab=VSS}
+C {devices/lab_pin.sym} 2820 1200 0 1 {name=l264 lab=VSS}
+T {master buffer, slave charge stays off the master loop} 2760 1250 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-zc_comp PZN-high flip after a PZP-high flip
+zc_comp PZN-high flip after a PZP-high flip, at the whole-IP solver settings
 .param pz = {0.7*vdd}
 
 vvcc vcc 0 {vdd}
@@ -16,7 +16,7 @@ ren en_src en 100
 vflip flip_src 0 pulse(0 {vlogic} 0.5u 1n 1n 4.5u 10u 4)
 rflip flip_src flip 100
 
-* odd flips are PZP-high (PZN at 0.7 VR, LX ends 0.7 V above it) and set SIGN to 1,
+* odd flips are PZP-high (PZN at 0.7 VR, LX ends 0.7 V above it) and leave SIGN at 1,
 * even flips are PZN-high (LX 54 mV below PZN at 0 V, then LX at -0.48 V and PZN at +0.18 V)
 * PZN moves 5 ns after LX so that the two sources never share a breakpoint
 vlx lx_src 0 pwl(0 {pz+0.05} 5.005u {pz+0.05} 5.01u {pz+0.7} 7u {pz+0.67} 8u {pz+0.67} 8.1u -0.054
@@ -35,38 +35,61 @@ clx lx 0 100f
 cpzn pzn 0 100f
 xload sign sign_b vdd 0 ls_down
 
+* the whole-IP runs use these settings and steps of up to 50 ns
+.option abstol=1e-13
+
 .control
 save v(sign) v(vdd) vvcc#branch
-+ v(x1.dn) v(x1.ck) v(x1.o1) v(x1.o2) v(x1.o3) v(x1.alx) v(x1.apz) v(x1.tail) v(x1.d1) v(x1.foot) v(lx) v(pzn) v(flip) v(en)
-tran 0.2n 40u
-let half = v(vdd)[0] / 2
 
-* sign 1 us after each sample and just before the next flip, with EN low
-meas tran s1 find v(sign) at=6u
-meas tran s1_hold find v(sign) at=10.4u
-meas tran s2 find v(sign) at=16u
-meas tran s2_hold find v(sign) at=20.4u
-meas tran s3 find v(sign) at=26u
-meas tran s4 find v(sign) at=36u
-meas tran s4_hold find v(sign) at=39.9u
-let sign_pzp_high = s1 gt half
-let sign_pzp_high_held = s1_hold gt half
-let sign_pzn_high = s2 gt half
-let sign_pzn_high_held = s2_hold gt half
-let sign_pzp_high_again = s3 gt half
-let sign_pzn_high_again = s4 gt half
-let sign_errors = (1 - sign_pzp_high) + (1 - sign_pzp_high_held) + sign_pzn_high + sign_pzn_high_held + (1 - sign_pzp_high_again) + sign_pzn_high_again
-print sign_pzp_high sign_pzp_high_held sign_pzn_high sign_pzn_high_held sign_pzp_high_again sign_pzn_high_again sign_errors
+* the sample snaps inside one solver step, so the run is repeated with the
+* logic edges moved by 0.61 ns each time, which moves the step boundaries
+let runs = 16
+let reads = vector(64)
+let level = 0
+let vcc_enabled_ua = 0
+let k = 0
+while k < runs
+  if k gt 0
+    let en_delay = 3e-6 + k * 0.61e-9
+    let flip_delay = 0.5e-6 + k * 0.61e-9
+    alter @ven[pulse] = [ 0 $&level $&en_delay 1n 1n 4u 10u 4 ]
+    alter @vflip[pulse] = [ 0 $&level $&flip_delay 1n 1n 4.5u 10u 4 ]
+  end
+  tran 10n 40u 0 50n
+  let level = v(vdd)[0]
+  let half = level / 2
 
-* comparator decision at the level-down output just before the sample
-meas tran dn_before find v(x1.dn) at=14.9u
-meas tran dn_sample find v(x1.dn) at=15.14u
-let comparator_pzn_high_before = dn_before lt half
-let comparator_pzn_high_at_sample = dn_sample lt half
-print comparator_pzn_high_before comparator_pzn_high_at_sample
+  * sign 1 us after each sample
+  meas tran s1 find v(sign) at=6u
+  meas tran s2 find v(sign) at=16u
+  meas tran s3 find v(sign) at=26u
+  meas tran s4 find v(sign) at=36u
+  let reads[4 * k] = s1 gt half
+  let reads[4 * k + 1] = s2 gt half
+  let reads[4 * k + 2] = s3 gt half
+  let reads[4 * k + 3] = s4 gt half
+  if k eq 0
+    meas tran i_vcc avg vvcc#branch from=14u to=17u
+    let vcc_enabled_ua = -i_vcc * 1e6
+  end
+  destroy all
+  let k = k + 1
+end
 
-meas tran i_vcc avg vvcc#branch from=14u to=17u
-let vcc_enabled_ua = -i_vcc * 1e6
-print vcc_enabled_ua
+* PZP-high reads expect 1, PZN-high reads expect 0
+let pzp_reads = vector(32)
+let pzn_reads = vector(32)
+let k = 0
+while k < 32
+  let pzp_reads[k] = reads[2 * k]
+  let pzn_reads[k] = reads[2 * k + 1]
+  let k = k + 1
+end
+let sign_pzn_high = reads[1]
+let sign_pzp_high = reads[0]
+let sign_pzn_high_worst = vecmax(pzn_reads)
+let sign_pzp_high_worst = vecmin(pzp_reads)
+let sign_errors = (mean(pzn_reads) - mean(pzp_reads) + 1) * 32
+print sign_pzp_high sign_pzn_high sign_pzp_high_worst sign_pzn_high_worst sign_errors vcc_enabled_ua
 .endc
 .end

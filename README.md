@@ -18,7 +18,30 @@ enkflipbridge is a parallel-SSHI rectifier for a piezoelectric transducer, for t
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn yet) in the full sign-off run `signoff run signoff/enkflipbridge.toml` of 2026-12-22, which ended in SIGNOFF OPEN with every open item in signoff/pending. Corners are typical (tt, 27 C, VDD 1.8 V), slow (ss, 0 C, VDD 1.62 V) and fast (ff, 70 C, VDD 1.98 V), with VR at 3.0 V unless the row says otherwise.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| Net power over Pavs, Voc = 1.0 V, VR = 3.0 V | at least 3.0 | 4.70 | 4.92 | 4.35 | met |
+| Net power over Pavs, stretch | at least 5.0 (typical) | 4.70 | | | missed, gates nothing |
+| Net power over Pavs at VR = 1.5 V | at least 1.0 | 3.88 | 3.95 | 3.71 | met |
+| Net power over Pavs at VR = 4.0 V | at least 1.0 | 3.26 | 3.65 | 2.14 | met |
+| Flip efficiency with the calibrated code | at least 0.60 | 0.689 (code 32) | 0.690 (code 32) | 0.680 (code 29) | met |
+| Flip efficiency at code 24 | reported | 0.607 | 0.607 | 0.609 | |
+| Reverse charge through the active diode | at most 3% | 0% | 0% | 0% | met |
+| Control supply current at VR = 3.0 V | at most 1.5 uA (typical) | 0.170 uA | 0.147 uA | 0.226 uA | met |
+| Conduction intervals a half cycle | exactly 1 | 1 | 1 | 1 | met |
+| Active-diode threshold, \|mean\| + 3 sigma, 40 samples, VR = 1.5 V | at most 20 mV (slow) | | 7.73 mV | | met |
+| Cold start to VR = 1.5 V with the bias started, Voc = 2.0 V, Cr = 1 uF | at most 60 ms (slow) | | 43.9 ms | | met |
+| Bias start-up, worst of a 10 ms ramp and a 1 us step | at most 1 ms | 0.026 ms | 0.029 ms | 0.020 ms | met |
+| Restart from reset with Cp discharged, VR = 3.0 V | at most 3 cycles (own row) | 1.95 cycles | | | met |
+| Reverse charge of one conduction end, 20 mismatch samples | at most 3% (own row) | 4.9e-5% | | | met |
+| Logic-rail power | reported | 0.0008 uW | 0.0007 uW | 0.008 uW | |
+| Calibration, model agreement, logic bench, reset test, flow | see signoff/pending | | | | not built |
+
+The logic-rail power covers the transistor parts on VDD only, because the co-simulated logic draws nothing in ngspice. At the fast corner with VR = 1.5 V it rises to 1.68 uW, where VCC sits below VDD and the VDD-side inverters of the level shifters see an input high of only 1.5 V. At the fast corner the trim search stops at code 29, below the efficiency optimum near 32, because zc_comp misreads the sign of PZN-high flips there (signoff/pending).
+
+One typical power bench takes about 3 minutes on one core: 2 minutes for the nine one-flip runs of the trim search and 32 to 47 s for the 20 ms whole-IP run. The cold-start bench, an 80 ms run at the slow corner, takes about 19 minutes and sets the length of the sign-off run, which took 23 minutes on 6 cores.
 
 ## Ports
 
@@ -43,6 +66,10 @@ The main job runs the power bench at the typical corner, which first runs the tr
 The tests, which `.ci/run` calls, build the netlists and the logic and run the measurement and logic tests:
 
     make test
+
+## Simulation notes
+
+The 1 MHz clock reaches the co-simulated logic as a digital stream (an XSPICE d_osc in the testbench), so CLK of the top level is a digital node. As an analog source every clock edge would be a breakpoint of the analog solver, which made a 20 ms run about 30 times slower. d_cosim cannot take Icarus back in time when the analog solver rejects a step, so the logic then runs ahead by that step and the shim prints "time reversal". The command benches count these events and print them as cosim_reversals. Where the timestep collapses in the body-diode tail of an early switch-off, a whole-IP run is repeated with gmin = 1e-11 and then with the gear method, and the benches print the number of repeats as solver_retries.
 
 ## Tools
 
