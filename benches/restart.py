@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from enkflip import MeasurementError, rig
+from enkflip import rig
 from enkflip.runs import restart
 
 
@@ -17,8 +17,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"restart bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    rig.bench_main(main, "restart")

@@ -1,5 +1,5 @@
 import math
-import os
+import sys
 from pathlib import Path
 
 from . import MeasurementError
@@ -78,3 +78,12 @@ def printed(name, value, digits=6):
     if not math.isfinite(value):
         raise MeasurementError(f"{name} is not finite")
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def bench_main(main, name):
+    """Run a command bench; a measurement that cannot be made fails the bench."""
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
