@@ -41,6 +41,8 @@ Every figure below comes from the schematic netlists (no layout is drawn yet) in
 
 The logic-rail power covers the transistor parts on VDD only, because the co-simulated logic draws nothing in ngspice. At the fast corner with VR = 1.5 V it rises to 1.68 uW, where VCC sits below VDD and the VDD-side inverters of the level shifters see an input high of only 1.5 V. At the fast corner the trim search stops at code 29, below the efficiency optimum near 32, because zc_comp misreads the sign of PZN-high flips there (signoff/pending).
 
+The cold-start estimate of the plan, with each cycle adding 4 Cp (Voc - V') to Cr and conduction starting at V' = max(1.2 V, VR + 0.05 V), gave about 52 ms to VR = 1.5 V at the slow corner. The first simulation gives 43.9 ms, with the bias running at 24.8 ms.
+
 One typical power bench takes about 3 minutes on one core: 2 minutes for the nine one-flip runs of the trim search and 32 to 47 s for the 20 ms whole-IP run. The cold-start bench, an 80 ms run at the slow corner, takes about 19 minutes and sets the length of the sign-off run, which took 23 minutes on 6 cores.
 
 ## Ports
