@@ -8,6 +8,10 @@ cold start from an empty rail with the logic rail off
 .include $ROOT/benches/rig/ip_bench.cir
 .ic v(rail)=0 v(pzp)=0 v(pzn)=0
 
+* with every supply near zero most nodes float on junction leakage; a gmin
+* of 1e-11 S (1 pA at 0.1 V) keeps the timestep from collapsing there
+.option gmin=1e-11
+
 .control
 save v(rail) v(xdut.ibad)
 tran 1u 80m 0 20u
