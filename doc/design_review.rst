@@ -32,23 +32,23 @@ says that it has not yet run. Results quote the runs named in the README.
      - severe
      - The downstream device opens first and the other 3 clocks later, CODE_LOAD takes 16 to 47 only
        between flips, and the LX clamps are rated for 33 mA.
-     - flip bench (efficiency at code 24), function rows at VR = 4.0 V. Run: efficiency at code 24 is 0.607 to 0.609 over the corners at VR = 3.0 V, and net power at VR = 4.0 V is 2.14 to 3.65 x Pavs. The recorded run from reset at VR = 4.0 V, slow, not yet run.
+     - flip bench (efficiency at code 24), function rows at VR = 4.0 V. Run: efficiency at code 24 is 0.607 to 0.609 over the corners at VR = 3.0 V, and net power at VR = 4.0 V is 2.70 to 3.64 x Pavs. The recorded run from reset at VR = 4.0 V, slow, not yet run.
    * - Gate drive at slow, 0 C. A small bootstrap and a diode charger leave 2.45 V of gate drive and an
        efficiency near 0.57.
      - moderate
      - Bootstrap of at least 20 times the gate capacitance, charged through a switch with S held at VSS,
        switch sized at Vgs = 0.95 VCC, and the damped expression for the loop budget.
-     - flip_efficiency at every corner. Run: 0.680 to 0.690 with the calibrated code at every corner.
+     - flip_efficiency at every corner. Run: 0.685 to 0.690 with the calibrated code at every corner.
    * - Cold start without margin at slow, 0 C, Voc = 2.0 V, because conduction cannot start below about
        1.2 V while the gate rests at VSS.
      - severe
      - Bias and ad_comp control the gate from VCC = 0.9 V, with a native-NMOS path held in reserve.
-     - cold_start. Run: 43.9 ms at slow, with the bias started at 24.8 ms. The margin run at Voc = 1.9 V not yet run.
+     - cold_start. Run: 43.7 ms at slow, with the bias started at 24.5 ms. The margin run at Voc = 1.9 V not yet run.
    * - CPU time of the locked runs approaches the 30-minute aim.
      - moderate
      - One typical power run is timed, trim runs cover at most 100 us, and signoff runs benches in
        parallel.
-     - CI time recorded in the README. Run: 23 minutes for the sign-off run on 6 cores, set by the 19-minute cold start; a 20 ms whole-IP run takes 32 to 47 s.
+     - CI time recorded in the README. Run: 11 minutes for .ci/run on 8 cores, set by the power benches and the 8-minute cold start; a 20 ms whole-IP run takes 32 to 47 s.
    * - Restart flips at the interval's middle. After the first restart flip the next voltage peak falls at
        the end of the new interval, so a second flip at its middle undoes the first, and in steady running
        the literal rule adds a flip in every half cycle.
@@ -68,7 +68,7 @@ says that it has not yet run. Results quote the runs named in the README.
      - severe
      - The pass body follows the higher of VNVC and VR, and the kit's vertical PNP is in the netlist at
        the pass and at the LX clamp to VR.
-     - cold_start with the PNPs in the netlist. Run: 43.9 ms. The first LX clamp was itself a PNP emitter on VR and held a cold start near 10 mV, so the clamp is now an NMOS channel from LX to VR.
+     - cold_start with the PNPs in the netlist. Run: 43.7 ms. The first LX clamp was itself a PNP emitter on VR and held a cold start near 10 mV, so the clamp is now an NMOS channel from LX to VR.
    * - Net power is never judged with the extracted core, so wiring capacitance at GATE could make the loop
        chatter on silicon while every schematic row passes.
      - moderate

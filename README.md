@@ -18,32 +18,32 @@ enkflipbridge is a parallel-SSHI rectifier for a piezoelectric transducer, for t
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet) in the full sign-off run `signoff run signoff/enkflipbridge.toml` of 2026-12-22, which ended in SIGNOFF OPEN with every open item in signoff/pending. Corners are typical (tt, 27 C, VDD 1.8 V), slow (ss, 0 C, VDD 1.62 V) and fast (ff, 70 C, VDD 1.98 V), with VR at 3.0 V unless the row says otherwise.
+Every figure below comes from the schematic netlists (no layout is drawn yet) in the full sign-off run `signoff run signoff/enkflipbridge.toml` that `.ci/run` made on a clean clone on 2026-12-22, which ended in SIGNOFF OPEN with every open item in signoff/pending. Corners are typical (tt, 27 C, VDD 1.8 V), slow (ss, 0 C, VDD 1.62 V) and fast (ff, 70 C, VDD 1.98 V), with VR at 3.0 V unless the row says otherwise.
 
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
-| Net power over Pavs, Voc = 1.0 V, VR = 3.0 V | at least 3.0 | 4.70 | 4.92 | 4.35 | met |
+| Net power over Pavs, Voc = 1.0 V, VR = 3.0 V | at least 3.0 | 4.70 | 4.92 | 4.37 | met |
 | Net power over Pavs, stretch | at least 5.0 (typical) | 4.70 | | | missed, gates nothing |
-| Net power over Pavs at VR = 1.5 V | at least 1.0 | 3.88 | 3.95 | 3.71 | met |
-| Net power over Pavs at VR = 4.0 V | at least 1.0 | 3.26 | 3.65 | 2.14 | met |
-| Flip efficiency with the calibrated code | at least 0.60 | 0.689 (code 32) | 0.690 (code 32) | 0.680 (code 29) | met |
+| Net power over Pavs at VR = 1.5 V | at least 1.0 | 3.93 | 3.98 | 3.86 | met |
+| Net power over Pavs at VR = 4.0 V | at least 1.0 | 3.26 | 3.64 | 2.70 | met |
+| Flip efficiency with the calibrated code | at least 0.60 | 0.689 (code 32) | 0.690 (code 32) | 0.685 (code 32) | met |
 | Flip efficiency at code 24 | reported | 0.607 | 0.607 | 0.609 | |
 | Reverse charge through the active diode | at most 3% | 0% | 0% | 0% | met |
-| Control supply current at VR = 3.0 V | at most 1.5 uA (typical) | 0.170 uA | 0.147 uA | 0.226 uA | met |
+| Control supply current at VR = 3.0 V | at most 1.5 uA (typical) | 0.168 uA | 0.147 uA | 0.225 uA | met |
 | Conduction intervals a half cycle | exactly 1 | 1 | 1 | 1 | met |
 | Active-diode threshold, \|mean\| + 3 sigma, 40 samples, VR = 1.5 V | at most 20 mV (slow) | | 7.73 mV | | met |
-| Cold start to VR = 1.5 V with the bias started, Voc = 2.0 V, Cr = 1 uF | at most 60 ms (slow) | | 43.9 ms | | met |
+| Cold start to VR = 1.5 V with the bias started, Voc = 2.0 V, Cr = 1 uF | at most 60 ms (slow) | | 43.7 ms | | met |
 | Bias start-up, worst of a 10 ms ramp and a 1 us step | at most 1 ms | 0.026 ms | 0.029 ms | 0.020 ms | met |
 | Restart from reset with Cp discharged, VR = 3.0 V | at most 3 cycles (own row) | 1.95 cycles | | | met |
 | Reverse charge of one conduction end, 20 mismatch samples | at most 3% (own row) | 4.9e-5% | | | met |
-| Logic-rail power | reported | 0.0008 uW | 0.0007 uW | 0.008 uW | |
+| Logic-rail power | reported | -0.0002 uW | 0.0015 uW | 0.0094 uW | |
 | Calibration, model agreement, logic bench, reset test, flow | see signoff/pending | | | | not built |
 
-The logic-rail power covers the transistor parts on VDD only, because the co-simulated logic draws nothing in ngspice. At the fast corner with VR = 1.5 V it rises to 1.68 uW, where VCC sits below VDD and the VDD-side inverters of the level shifters see an input high of only 1.5 V. At the fast corner the trim search stops at code 29, below the efficiency optimum near 32, because zc_comp misreads the sign of PZN-high flips there (signoff/pending).
+The logic-rail power covers the transistor parts on VDD only, because the co-simulated logic draws nothing in ngspice, and at the typical corner it is below the resolution of the measurement. At the fast corner with VR = 1.5 V it rises to 1.28 uW, where VCC sits below VDD and the VDD-side inverters of the level shifters see an input high of only 1.5 V.
 
-The cold-start estimate of the plan, with each cycle adding 4 Cp (Voc - V') to Cr and conduction starting at V' = max(1.2 V, VR + 0.05 V), gave about 52 ms to VR = 1.5 V at the slow corner. The first simulation gives 43.9 ms, with the bias running at 24.8 ms.
+The cold-start estimate of the plan, with each cycle adding 4 Cp (Voc - V') to Cr and conduction starting at V' = max(1.2 V, VR + 0.05 V), gave about 52 ms to VR = 1.5 V at the slow corner. The simulation gives 43.7 ms, with the bias running at 24.5 ms.
 
-One typical power bench takes about 3 minutes on one core: 2 minutes for the nine one-flip runs of the trim search and 32 to 47 s for the 20 ms whole-IP run. The cold-start bench, an 80 ms run at the slow corner, takes about 19 minutes and sets the length of the sign-off run, which took 23 minutes on 6 cores.
+One typical power bench takes about 3 minutes on one core: 2 minutes for the nine one-flip runs of the trim search and 32 to 47 s for the 20 ms whole-IP run. The cold-start bench, an 80 ms run at the slow corner, takes about 8 minutes. The sign-off run took 11 minutes on 8 cores.
 
 ## Ports
 
