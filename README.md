@@ -43,7 +43,7 @@ The logic-rail power covers the transistor parts on VDD only, because the co-sim
 
 The cold-start estimate of the plan, with each cycle adding 4 Cp (Voc - V') to Cr and conduction starting at V' = max(1.2 V, VR + 0.05 V), gave about 52 ms to VR = 1.5 V at the slow corner. The simulation gives 43.7 ms, with the bias running at 24.5 ms.
 
-One typical power bench takes about 3 minutes on one core: 2 minutes for the nine one-flip runs of the trim search and 32 to 47 s for the 20 ms whole-IP run. The cold-start bench, an 80 ms run at the slow corner, takes about 8 minutes. The sign-off run took 11 minutes on 8 cores.
+One typical power bench takes about 3 minutes on one core: 2 minutes for the nine one-flip runs of the trim search and 32 to 47 s for the 20 ms whole-IP run. The cold-start bench, an 80 ms run at the slow corner, takes about 8 minutes. The whole of `.ci/run` took 11 minutes on 8 cores.
 
 ## Ports
 
@@ -58,6 +58,21 @@ One typical power bench takes about 3 minutes on one core: 2 minutes for the nin
 | FLIP_EN | input | Low runs the plain active bridge |
 | CODE_LOAD, CODE_IN0..5 | input | Loads a stored width code (16 to 47, only between flips) |
 | CODE0..5 | output | Present width code |
+
+## Leaf cells
+
+| Cell | Ports | Function |
+|---|---|---|
+| nvc | PZP PZN VNVC VSS | Cross-coupled NVC, 17 mV drop at 126 uA (typical) |
+| ad_pass | VNVC VR GATE VSS | 300 um / 0.5 um PMOS pass, body switched to the higher of VNVC and VR, with the kit's vertical PNPs to VSS |
+| ad_comp | VNVC VR GATE ON IB VCC VSS | Common-gate comparator driving GATE as a linear loop at a +6 mV threshold; ON is high while the pass conducts |
+| bias | VCC VSS IBAD IBZC | Beta multiplier on res_high_po with start-up; sources 50 nA into each IB pin |
+| zc_comp | LX PZN EN FLIP SIGN IB VCC VDD VSS | Sign of the residual current, sampled about 150 ns after FLIP falls and held on SIGN |
+| flip_drv | FLIPX FLIPN GX GN S VCC VDD VSS | Bootstrapped gate drivers floating on S, with S held at VSS between flips |
+| flip_sw | LX PZN GX GN S VR VSS | Two 1.4 mm NMOS on S in a deep n-well on VR, LX clamps to VSS and VR |
+| ls_down | A Y VDD VSS | Thick-oxide inverter on VDD; ON becomes AD_ON_N and PZP becomes PZP_LOW |
+
+ad_pass has a VSS port for the collectors of its PNPs. Because ls_down inverts, flip_cal takes the active diode's state as ad_on_n.
 
 ## Use
 
