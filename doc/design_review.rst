@@ -48,7 +48,7 @@ says that it has not yet run. Results quote the runs named in the README.
      - moderate
      - One typical power run is timed, trim runs cover at most 100 us, and signoff runs benches in
        parallel.
-     - CI time recorded in the README. Run: 11 minutes for .ci/run on 8 cores, set by the power benches and the 8-minute cold start; a 20 ms whole-IP run takes 32 to 47 s.
+     - CI time recorded in the README. Run: 11 minutes for .ci/run on 8 cores in the clean-clone run named in the README, with a 9-minute cold start and a 20 ms whole-IP run of 44 s at typical.
    * - Restart flips at the interval's middle. After the first restart flip the next voltage peak falls at
        the end of the new interval, so a second flip at its middle undoes the first, and in steady running
        the literal rule adds a flip in every half cycle.

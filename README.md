@@ -43,7 +43,7 @@ The logic-rail power covers the transistor parts on VDD only, because the co-sim
 
 The cold-start estimate of the plan, with each cycle adding 4 Cp (Voc - V') to Cr and conduction starting at V' = max(1.2 V, VR + 0.05 V), gave about 52 ms to VR = 1.5 V at the slow corner. The simulation gives 43.7 ms, with the bias running at 24.5 ms.
 
-One typical power bench takes about 3 minutes on one core: 2 minutes for the nine one-flip runs of the trim search and 32 to 47 s for the 20 ms whole-IP run. The cold-start bench, an 80 ms run at the slow corner, takes about 8 minutes. The whole of `.ci/run` took 11 minutes on 8 cores.
+Timed from the file times of the same run, with eight benches sharing the cores: the typical power bench took 2.5 minutes, 1.75 minutes for the nine one-flip runs of the trim search and 44 s for the 20 ms whole-IP run. The cold-start bench, an 80 ms run at the slow corner, took 9 minutes. The whole of `.ci/run` took 11 minutes on 8 cores.
 
 ## Ports
 
