@@ -128,9 +128,13 @@ says that it has not yet run. Results quote the runs named in the README.
        in benches/rig/ip_bench.cir. doc/notes/inductor-winding-capacitance.md.
      - The power, flip and restart rows. Run: signoff sim of power and restart at typical, no solver retry at
        VR = 3.0 V; the clean-clone run is in the README.
-   * - The 80 ms cold start at the slow corner does not finish in 40 minutes: from 7.75 ms, in the first half
-       cycle with PZN high, the solver takes steps of about 45 ns while LX rings by about 1 mV at 1.6 MHz.
-     - severe (the cold_start row has no figure)
-     - Not fixed: damping the tank and loosening abstol, chgtol or reltol did not end it, and the cause is
-       not found.
-     - cold_start, open in signoff/pending with coldstart_run_time.
+   * - The 80 ms cold start at the slow corner does not finish in 40 minutes: from about 7 ms, in the first half
+       cycle with PZN high, the solver takes steps of 30 to 70 ns. With the logic rail off M21 does not hold S,
+       which floated at 0.29 V with the PZN-side device weakly on, and S (5 to 11 mV) and LX (2 to 9 mV) swung at the
+       1.5 MHz resonance of the inductor with LX; a 30 kohm loss across the inductor did not stop it.
+     - severe (the cold_start row had no figure)
+     - 294 kohm of res_high_po from S to VSS in flip_drv holds S while the logic rail is off; the bench's
+       inductor is written as L / 1000 with a 999-times voltage source, so that ngspice judges its truncation
+       error at a thousand times the voltage. doc/notes/cold-start-floating-switch.md.
+     - cold_start (slow) and the recorded run coldstart_margin_slow (doc/records.md). Run: signoff sim of
+       coldstart at slow, 43.6 ms in 2.5 minutes; Voc = 1.9 V, 48.8 ms. The clean-clone run is in the README.

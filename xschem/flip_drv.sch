@@ -1186,3 +1186,64 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 520 3620 0 0 {name=C4 model=cap_mim_m3_1 W=10 
 C {devices/lab_pin.sym} 520 3590 0 1 {name=l251 lab=QNB}
 C {devices/lab_pin.sym} 520 3650 0 1 {name=l252 lab=BOOT}
 T {0.2 pf holds qnb through a long solver step as the set window closes} 610 3600 0 0 0.2 0.2 {}
+T {S to VSS through 6 x 49k: holds the switch sources while the logic rail is off, when M21 cannot; at most VR / 294k during a flip} 100 3780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 140 3900 0 0 {name=RS1
+W=1.41
+L=216.5
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 140 3870 0 1 {name=l300 lab=S}
+C {devices/lab_pin.sym} 140 3930 0 1 {name=l301 lab=SR1}
+C {devices/lab_pin.sym} 120 3900 0 0 {name=l302 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 440 3900 0 0 {name=RS2
+W=1.41
+L=216.5
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 440 3870 0 1 {name=l303 lab=SR1}
+C {devices/lab_pin.sym} 440 3930 0 1 {name=l304 lab=SR2}
+C {devices/lab_pin.sym} 420 3900 0 0 {name=l305 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 740 3900 0 0 {name=RS3
+W=1.41
+L=216.5
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 740 3870 0 1 {name=l306 lab=SR2}
+C {devices/lab_pin.sym} 740 3930 0 1 {name=l307 lab=SR3}
+C {devices/lab_pin.sym} 720 3900 0 0 {name=l308 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1040 3900 0 0 {name=RS4
+W=1.41
+L=216.5
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 1040 3870 0 1 {name=l309 lab=SR3}
+C {devices/lab_pin.sym} 1040 3930 0 1 {name=l310 lab=SR4}
+C {devices/lab_pin.sym} 1020 3900 0 0 {name=l311 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1340 3900 0 0 {name=RS5
+W=1.41
+L=216.5
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 1340 3870 0 1 {name=l312 lab=SR4}
+C {devices/lab_pin.sym} 1340 3930 0 1 {name=l313 lab=SR5}
+C {devices/lab_pin.sym} 1320 3900 0 0 {name=l314 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1640 3900 0 0 {name=RS6
+W=1.41
+L=216.5
+model=res_high_po
+spiceprefix=X
+mult=1
+}
+C {devices/lab_pin.sym} 1640 3870 0 1 {name=l315 lab=SR5}
+C {devices/lab_pin.sym} 1640 3930 0 1 {name=l316 lab=VSS}
+C {devices/lab_pin.sym} 1620 3900 0 0 {name=l317 lab=VSS}

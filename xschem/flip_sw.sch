@@ -88,12 +88,13 @@ T {dnw to substrate} 1030 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 100 540 0 0 {name=D3
 model=diode_pw2nd_05v5
 area=1000
-perim=200
+perim=0
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 100 570 0 1 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 100 510 0 1 {name=l22 lab=LX}
 T {lx clamp to vss, 0.8 v at 33 ma, in guard ring} 190 520 0 0 0.2 0.2 {}
+T {perimeter left out: with it, whole-ip runs stopped at lx = -0.100 v, a forward bias of fc x php of its sidewall; its 7 ff is nothing beside lx's 19 pf} 190 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 540 0 0 {name=M3
 L=0.5
 W=800

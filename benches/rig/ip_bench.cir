@@ -15,7 +15,12 @@ ccp pzp pzn {cp}
 * winding capacitance: 10 pF puts the self-resonance of 1 mH near 1.6 MHz, as
 * for a small wound power inductor. It carries the ringing of L with the open
 * switch's capacitance, which a bare inductor leaves to a node of no capacitance
-lind pzp lx_mid {lind}
+* L is written as 1/1000 of itself with its voltage amplified 1000 times
+* (elind): the same inductor, whose truncation error ngspice now judges at
+* 1000 times the voltage; written as one 1 mH element, a ringing of a few
+* nA held the timestep near 40 ns whenever nothing damped the tank
+lind pzp lx_a {lind/1000}
+elind lx_a lx_mid pzp lx_a 999
 rind lx_mid lx {rind}
 cwind pzp lx {cwind}
 

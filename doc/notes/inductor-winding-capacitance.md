@@ -16,6 +16,6 @@ The off-chip inductor of the bench now has its winding capacitance, 10 pF from P
 
 `signoff sim signoff/enkflipbridge.toml power --corner typical` after the change: the trim search reached code 32 as before, with no repeat under a later solver setting (solver_retries = 0), net power 6.21 x Pavs (6.22 before the flip_drv capacitors), charge lost 0.18%, control 0.203 uA, cycles_cpu_s = 138. `signoff sim signoff/enkflipbridge.toml restart --corner typical`: 2.30 cycles, no retries.
 
-## The cold start, still open
+## The cold start
 
-The same tank shows in the cold start at the slow corner, where it is not mended. A 10 ms piece of the cold-start deck at Voc = 2.0 V with the winding capacitance, saving LX, PZN, PZP, the rail and the gates, took 12 steps in each 250 us through the half cycle with PZP high and, from 7.75 ms into the first half cycle with PZN high, about 5500 (steps of about 45 ns). Through that stretch LX rings by about 1 mV at 1.6 MHz, and S and GN of flip_sw follow it. A loss of 100 or 30 kohm across the inductor, which gives the tank a Q of 10 or 3, left the steps as they were (10 ms in 151 and 192 s against 91 s without it, at abstol = 1e-9), so the ringing is what the small steps show, not yet their cause. Loosening abstol to 1e-9, chgtol to 1e-12 or reltol to 3e-3 made the first 0.2 ms take 90 steps instead of 6000, but none of the three finished the 80 ms run in 20 minutes. The row cold_start therefore stays open in signoff/pending (coldstart_run_time).
+The same tank showed in the cold start at the slow corner. A 10 ms piece of the cold-start deck at Voc = 2.0 V with the winding capacitance took 12 steps in each 250 us through the half cycle with PZP high and, from 7.75 ms into the first half cycle with PZN high, about 5500 (steps of about 45 ns), while LX rang by about 1 mV at 1.6 MHz and S and GN of flip_sw followed it. A loss of 100 or 30 kohm across the inductor left the steps as they were, and loosening abstol, chgtol or reltol sped up only the first 0.2 ms. The cause and its repair are in doc/notes/cold-start-floating-switch.md: the unpowered switch floated on S and kept the tank ringing, and the inductor's truncation error was judged on nanoamperes.
