@@ -74,7 +74,7 @@ The whole of `.ci/run` took 42 minutes on 8 cores, and the cold-start time-out s
 | ad_comp | VNVC VR GATE ON IB VCC VSS | Common-gate comparator driving GATE as a linear loop at a +6 mV threshold; ON is high while the pass conducts and falls below 0.1 to 0.4 uA. Drawn |
 | bias | VCC VSS IBAD IBZC | Beta multiplier on res_high_po_0p35 with start-up; sources about 50 nA into each IB pin. Drawn |
 | zc_comp | LX PZN EN FLIP SIGN IB VCC VDD VSS | Sign of the residual current, sampled about 150 ns after FLIP falls and held on SIGN; each input divider has its own foot switch, so nothing joins LX and PZN while EN is low |
-| flip_drv | FLIPX FLIPN GX GN S VCC VDD VSS | Bootstrapped gate drivers floating on S, with S held at VSS between flips |
+| flip_drv | FLIPX FLIPN GX GN S VCC VDD VSS | Bootstrapped gate drivers floating on S, with S held at VSS between flips, and through 294 kohm while the logic rail is off |
 | flip_sw | LX PZN GX GN S VR VSS | Two 1.4 mm NMOS on S in a deep n-well on VR, LX clamps to VSS and VR |
 | ls_down | A Y VDD VSS | Thick-oxide inverter on VDD; ON becomes AD_ON_N and PZP becomes PZP_LOW |
 
@@ -103,6 +103,8 @@ Two longer jobs are recorded runs outside CI. `make crossings` runs each block's
 ## Simulation notes
 
 The 1 MHz clock reaches the co-simulated logic as a digital stream (an XSPICE d_osc in the testbench), so CLK of the top level is a digital node. As an analog source every clock edge would be a breakpoint of the analog solver, which made a 20 ms run about 30 times slower. d_cosim cannot take Icarus back in time when the analog solver rejects a step, so the logic then runs ahead by that step and the shim prints "time reversal". The command benches count these events and print them as cosim_reversals.
+
+The whole-IP rig (benches/rig/ip_bench.cir) writes the off-chip 1 mH inductor as 1 uH in series with a voltage source of 999 times the voltage across it: the same inductor, whose truncation error ngspice then judges at a thousand times the voltage. Written as one 1 mH element, a ringing of a few nanoamperes held the timestep near 40 ns wherever nothing damped the inductor's resonance with LX, as in the cold start (doc/notes/cold-start-floating-switch.md). The LX clamp diode of flip_sw leaves out its perimeter, because runs stopped at exactly the forward bias where the kit model's sidewall charge changes form; its 7 fF is nothing beside the 19 pF at LX.
 
 Whole-IP runs use the gear method with abstol = 1e-13, because the trapezoidal rule rang on the inductor's node and put a sawtooth on the signed pin currents. enkflip/solver.py holds these settings. Where the timestep collapses in the body-diode tail of an early switch-off, a run is repeated with abstol = 1e-12 and then with gmin = 1e-11 added, and the benches print the number of repeats as solver_retries. zc_comp's sign bench runs under each of these settings.
 

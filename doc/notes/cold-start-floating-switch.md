@@ -25,3 +25,6 @@ Each from the cold-start deck at the slow corner, first 7.85 ms: S held by 100 k
 With the resistor the timestep collapse in the ringing after an early switch-off (doc/notes/inductor-winding-capacitance.md) came back in more one-flip runs of the trim search: the power bench repeated runs under later solver settings of enkflip/solver.py 2 times at typical and VR = 3.0 V, 4 times at slow and 4.0 V, and at fast and 4.0 V one run failed under all three settings. Before the change the typical bench repeated twice at 4.0 V and never at 3.0 or 1.5 V.
 
 Every stop that was read had LX at -0.100 V: the one-flip run at typical, VR = 1.5 V, code 28, with the resistor and the inductor written as one element (at 270.5 us, in the ringing after the flip), the failed run at fast, 4.0 V (at 200.2 us, inside the flip, with 30 mA in the inductor), and the stop of the earlier note. The LX clamp to VSS, D3 in flip_sw, is the kit's diode_pw2nd_05v5, whose sidewall has php = 0.2 V; with fc left at ngspice's default of 0.5, the junction charge changes form at fc x php = 0.1 V forward. With the kit's 11 V diode (php = 0.29 V) in its place, the typical 1.5 V run stopped at LX = -0.145 V instead, which is fc x php of that model; at fast and 4.0 V it stopped elsewhere, at the start of the flip (181.0 us, LX at -0.124 V). With D3's perimeter set to 0 the failed fast 4.0 V run passed under the same setting. D3 therefore keeps its area and leaves out its perimeter, whose 7 fF is nothing beside the 19 pF at LX.
+
+With the resistor, the scaled inductor and D3 without its perimeter, `signoff sim signoff/enkflipbridge.toml power --corner CORNER` repeated no run at VR = 3.0 or 1.5 V at any corner; at 4.0 V it repeated 1 run at typical, none at slow and 4 at fast, each recovered by the second setting. The one of these that was read (fast, 4.0 V, a one-flip run at 197.07 us) stopped where PZN reached VR and conduction into VR began, with LX at 4.0 V, so it is not the clamp's sidewall. Net power over Pavs from those runs (typical / slow / fast): 6.21 / 6.24 / 6.11 at VR = 3.0 V, 4.27 / 4.25 / 4.26 at 1.5 V, 5.97 / 6.01 / 5.81 at 4.0 V.
+
