@@ -27,7 +27,11 @@ says that it has not yet run. Results quote the runs named in the README.
      - severe
      - flip_cal times the pzp_low intervals and flips at the predicted voltage peak, with a 12 ms
        time-out.
-     - restart bench. Run: conduction after 1.95 cycles at typical. VR = 1.5 and 4.0 V and the other corners not yet run.
+     - restart bench. Run: the restart row at typical, VR = 3.0 V, in the clean-clone run of the README.
+       At slow with 4.0 V the start first never conducted, because a prediction from one measured level
+       placed the flip off the peak; flip_cal now waits for both levels
+       (doc/notes/restart-slow-4v0-late-flips.md). Recorded runs at slow and fast with 1.5 and 4.0 V:
+       doc/records.md.
    * - Early switch-off at code 24 stalls conduction at VR = 4.0 V, because the residual current runs from
        VSS to VR through the LX clamp and bypasses Cp.
      - severe

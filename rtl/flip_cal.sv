@@ -219,7 +219,10 @@ module flip_cal #(
   wire [13:0] same_level  = low ? (valid_low ? length_low : length_high)
                                 : (valid_high ? length_high : length_low);
   wire [13:0] middle      = same_level >> 1;
-  wire        predicted   = valid_high || valid_low;
+  // both levels measured: from reset with Cp discharged the transducer swings
+  // between 0 and 2 Voc, so the two levels of pzp_low differ in length and one
+  // cannot stand for the other
+  wire        predicted   = valid_high && valid_low;
 
   logic chained;
   wire  armed = since_conduction >= period && !ad_on;

@@ -176,6 +176,22 @@ module flip_cal_tb;
     clocks(4000);
     check("no restart flip from the interval cut by reset", flips_seen == 0);
 
+    // one measured level is no prediction: from reset with Cp discharged the
+    // transducer swings between 0 and 2 Voc, so the two levels of pzp_low
+    // differ in length and half of one would place the flip off the peak
+    pzp_low = 0;
+    rst_n = 0; clocks(2); rst_n = 1;
+    flips_seen = 0;
+    clocks(3000);
+    pzp_low = 1;
+    clocks(4000);
+    pzp_low = 0;
+    clocks(5000);
+    check("no restart flip from one measured level", flips_seen == 0);
+    pzp_low = 1;
+    wait_flip(2200, waited);
+    check("restart flip at the middle once both levels are measured", flip && waited >= 1995 && waited <= 2005);
+
     $display("failures = %0d", failures);
     $finish;
   end
