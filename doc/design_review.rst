@@ -142,3 +142,12 @@ says that it has not yet run. Results quote the runs named in the README.
        error at a thousand times the voltage. doc/notes/cold-start-floating-switch.md.
      - cold_start (slow) and the recorded run coldstart_margin_slow (doc/records.md). Run: signoff sim of
        coldstart at slow, 43.6 ms in 2.5 minutes; Voc = 1.9 V, 48.8 ms. The clean-clone run is in the README.
+   * - With S held, one-flip runs of the trim search stopped with "Timestep too small" at LX = -0.100 V
+       (typical, VR = 1.5 V; fast, 4.0 V, where all three solver settings failed): the forward bias at which
+       the sidewall charge of the kit's LX clamp diode (php = 0.2 V) changes form. With the kit's 11 V diode
+       the stop moved to -0.145 V, its own fc x php.
+     - severe (simulation; the power bench failed at fast, 4.0 V)
+     - D3 in flip_sw keeps its area and leaves out its perimeter (7 fF beside 19 pF at LX).
+       doc/notes/cold-start-floating-switch.md.
+     - The power bench at every corner and VR. Run: the clean-clone run of the README; no repeat at VR = 3.0
+       or 1.5 V, and repeats recovered by the second setting at 4.0 V.

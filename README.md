@@ -18,24 +18,24 @@ enkflipbridge is a parallel-SSHI rectifier for a piezoelectric transducer, for t
 
 ## Results
 
-Every figure below comes from the full sign-off run `signoff run signoff/enkflipbridge.toml` that `.ci/run` made on a clean clone of commit 17630f6 on 2026-12-22 (SIGNOFF OPEN, every open item in signoff/pending; the core configuration signoff/enkflipbridge_core.toml ended in SIGNOFF PASS). Every whole-IP bench simulates the extracted netlists of ad_comp and bias (the drawn core) with the schematic netlists of the other blocks; the rows that the table marks "core" judge the extracted core alone. Corners are typical (tt, 27 C, VDD 1.8 V), slow (ss, 0 C, VDD 1.62 V) and fast (ff, 70 C, VDD 1.98 V), with VR at 3.0 V unless the row says otherwise.
+Every figure below comes from the full sign-off run `signoff run signoff/enkflipbridge.toml` that `.ci/run` made on a clean clone of commit b092f97 on 2026-12-22 (SIGNOFF OPEN, every open item in signoff/pending; the core configuration signoff/enkflipbridge_core.toml ended in SIGNOFF PASS). Every whole-IP bench simulates the extracted netlists of ad_comp and bias (the drawn core) with the schematic netlists of the other blocks; the rows that the table marks "core" judge the extracted core alone. Corners are typical (tt, 27 C, VDD 1.8 V), slow (ss, 0 C, VDD 1.62 V) and fast (ff, 70 C, VDD 1.98 V), with VR at 3.0 V unless the row says otherwise.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
 | Net power over Pavs, Voc = 1.0 V, VR = 3.0 V | at least 3.0 | 6.21 | 6.24 | 6.11 | schematic + extracted core | met |
 | Net power over Pavs, stretch | at least 5.0 (typical) | 6.21 | | | schematic + extracted core | met |
-| Net power over Pavs at VR = 1.5 V | at least 1.0 | 4.28 | 4.26 | 4.26 | schematic + extracted core | met |
-| Net power over Pavs at VR = 4.0 V | at least 1.0 | 5.98 | 6.02 | 5.82 | schematic + extracted core | met |
-| Flip efficiency with the calibrated code | at least 0.60 | 0.689 (code 32) | 0.691 (code 32) | 0.685 (code 32) | schematic + extracted core | met |
-| Flip efficiency at code 24 | reported | 0.606 | 0.607 | 0.609 | schematic + extracted core | |
-| Reverse charge through the active diode | at most 3% | 1.7e-5% | 5.0e-4% | 3.9e-5% | schematic + extracted core | met |
-| Charge lost over the worst interval between flips, of 2 Cp Voc | at most 2% (own row) | 0.18% | 0.15% | 0.39% | schematic + extracted core | met |
-| Control supply current at VR = 3.0 V | at most 1.5 uA (typical) | 0.203 uA | 0.172 uA | 0.246 uA | schematic + extracted core | met |
+| Net power over Pavs at VR = 1.5 V | at least 1.0 | 4.27 | 4.25 | 4.26 | schematic + extracted core | met |
+| Net power over Pavs at VR = 4.0 V | at least 1.0 | 5.97 | 6.01 | 5.81 | schematic + extracted core | met |
+| Flip efficiency with the calibrated code | at least 0.60 | 0.689 (code 32) | 0.690 (code 32) | 0.685 (code 32) | schematic + extracted core | met |
+| Flip efficiency at code 24 | reported | 0.606 | 0.606 | 0.609 | schematic + extracted core | |
+| Reverse charge through the active diode | at most 3% | 7.7e-6% | 5.3e-4% | 3.9e-5% | schematic + extracted core | met |
+| Charge lost over the worst interval between flips, of 2 Cp Voc | at most 2% (own row) | 0.19% | 0.15% | 0.39% | schematic + extracted core | met |
+| Control supply current at VR = 3.0 V | at most 1.5 uA (typical) | 0.197 uA | 0.174 uA | 0.251 uA | schematic + extracted core | met |
 | Conduction intervals a half cycle | exactly 1 | 1 | 1 | 1 | schematic + extracted core | met |
 | Active-diode threshold, \|mean\| + 3 sigma, 40 samples, VR = 1.5 V | at most 20 mV (slow) | | 8.46 mV | | extracted core | met |
-| Cold start to VR = 1.5 V with the bias started, Voc = 2.0 V, Cr = 1 uF | at most 60 ms (slow) | | no figure | | schematic + extracted core | open: did not finish in 40 minutes |
+| Cold start to VR = 1.5 V with the bias started, Voc = 2.0 V, Cr = 1 uF | at most 60 ms (slow) | | 43.6 ms | | schematic + extracted core | met |
 | Bias start-up, worst of a 10 ms ramp and a 1 us step | at most 1 ms | | 0.031 ms (worst) | | extracted core | met |
-| Restart from reset with Cp discharged, VR = 3.0 V | at most 3 cycles (own row) | 2.30 cycles | | | schematic + extracted core | met |
+| Restart from reset with Cp discharged, VR = 3.0 V | at most 3 cycles (own row) | 1.90 cycles | | | schematic + extracted core | met |
 | Reverse charge of one conduction end, 20 mismatch samples | at most 3% (own row) | 1.2e-3% | | | schematic + extracted core | met |
 | Loop phase margin at the pass gate, 1 uA, VR = 1.5 and 4.0 V | at least 45 degrees (own row) | | 62.0 degrees (worst, slow, VR = 4.0 V) | | schematic + extracted core | met |
 | zc_comp idle current between LX and PZN, 4.0 V both ways | at most 10 nA (own row) | | | 0.22 nA (worst) | schematic | met |
@@ -45,11 +45,11 @@ Every figure below comes from the full sign-off run `signoff run signoff/enkflip
 
 The logic-rail power covers the transistor parts on VDD only, because the co-simulated logic draws nothing in ngspice. At the fast corner with VR = 1.5 V it rises to 0.85 uW, where VCC sits below VDD and the VDD-side inverters of the level shifters see an input high of only 1.5 V.
 
-Against the SSHI expression: with the flip efficiency of 0.689 that the typical flip bench read at code 32, P = 2 Cp f VR (2 Voc - (1 - eta) VR) gives 6.40 x Pavs at VR = 3.0 V. The typical run delivers 6.21 x net, and its control current (0.203 uA from 3.0 V) takes 0.06 x, so 6.27 x reaches VR before control. The remaining 0.12 x (about 2%) is a loss not yet found, and stands in signoff/pending as sshi_gap; its order is that of the conduction drop of the active diode (about 20 mV against 3.0 V), which was not measured as a loss. The charge balance of each interval between flips loses at most 0.18% of 2 Cp Voc at typical.
+Against the SSHI expression: with the flip efficiency of 0.689 that the typical flip bench read at code 32, P = 2 Cp f VR (2 Voc - (1 - eta) VR) gives 6.39 x Pavs at VR = 3.0 V. The typical run delivers 6.21 x net, and its control current (0.197 uA from 3.0 V) takes 0.06 x, so 6.27 x reaches VR before control. The remaining 0.12 x (about 2%) is a loss not yet found, and stands in signoff/pending as sshi_gap; the conduction drops, the NVC's 17 mV at 126 uA (typical) and the active diode's threshold of about +6 mV, would account for about 0.04 x of it through the (1 - eta) term of the expression, and were not measured as a loss in the whole-IP run. The charge balance of each interval between flips loses at most 0.19% of 2 Cp Voc at typical.
 
-The cold start has no figure in this run: at the slow corner the solver takes steps of about 45 ns from the first half cycle with PZN high onwards, and the 80 ms run did not finish inside its 40 minutes (signoff/pending, doc/notes/inductor-winding-capacitance.md). Its last figure, 43.7 ms against 60 ms, is of the circuit before the repairs of zc_comp, ad_comp and flip_drv. The plan's estimate, with each cycle adding 4 Cp (Voc - V') to Cr and conduction starting at V' = max(1.2 V, VR + 0.05 V), is about 52 ms to VR = 1.5 V at the slow corner.
+The cold start reaches VR = 1.5 V at 43.6 ms at the slow corner, with the bias started at 21.6 ms, against 60 ms; the recorded run at Voc = 1.9 V, 0.1 V below the row's, takes 48.8 ms (doc/records.md). The plan's estimate, with each cycle adding 4 Cp (Voc - V') to Cr and conduction starting at V' = max(1.2 V, VR + 0.05 V), is about 52 ms. Before this figure could be measured, the unpowered switch was found floating on S and ringing with the inductor, which held the solver to steps of tens of nanoseconds (doc/notes/cold-start-floating-switch.md).
 
-The whole of `.ci/run` took 42 minutes on 8 cores, and the cold-start time-out set that length; the power bench's runs at all corners and rail voltages ended about 22 minutes into it. The 20 ms whole-IP run of the power bench took 93 to 134 CPU seconds (cycles_cpu_s) at every corner and VR. Benchmark figures of the specification's plan are 30 minutes for CI and 5 CPU minutes for a 20 ms run.
+The whole of `.ci/run` took 24.6 minutes on 8 cores for this run, with two recorded-run jobs sharing the machine; the clean-clone run of the commit before it (2d2e77b, the same circuit with the earlier restart logic) took 19.2 minutes. The power bench's 20 ms whole-IP runs took 100 to 157 CPU seconds (cycles_cpu_s) at every corner and VR. Benchmark figures of the specification's plan are 30 minutes for CI and 5 CPU minutes for a 20 ms run.
 
 ## Ports
 

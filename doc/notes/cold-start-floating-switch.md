@@ -18,7 +18,7 @@ Two things, one in the circuit and one in the bench.
 
 ## Figures
 
-Each from the cold-start deck at the slow corner, first 7.85 ms: S held by 100 kohm, 41 s; by 1 Mohm, 70 s; the scaled inductor alone, 43 s, still 1320 steps in each 50 us from 7.70 ms; S held by 100 kohm with the scaled inductor, 1.0 s. With the committed change (294 kohm and the scaled inductor) the whole 80 ms ran in 2.5 minutes and the rail passed 1.5 V at 43.6 ms with the bias started at 21.6 ms; S stayed below 38 mV through the run. The margin deck at Voc = 1.9 V: 48.8 ms.
+Each from the cold-start deck at the slow corner, first 7.85 ms: S held by 100 kohm, 41 s; by 1 Mohm, 70 s; the scaled inductor alone, 43 s, still 1320 steps in each 50 us from 7.70 ms; S held by 100 kohm with the scaled inductor, 1.0 s. With the committed change (294 kohm and the scaled inductor) the whole 80 ms ran in 2.5 minutes and the rail passed 1.5 V at 43.6 ms with the bias started at 21.6 ms; S stayed below 38 mV through the run. With D3's perimeter also left out (below), the same run took 1.8 minutes of wall time and gave 43.6 ms again. The margin deck at Voc = 1.9 V: 48.8 ms.
 
 ## Side effect on the whole-IP runs, and the clamp diode's sidewall
 
