@@ -21,7 +21,7 @@ says that it has not yet run. Results quote the runs named in the README.
      - A compensated linear loop holds VNVC - VR at a designed +6 mV with sigma of at most 1.5 mV, and ON
        comes from the loop's own decision.
      - ad_offset (40 samples, slow, VR = 1.5 V), ad_stability, reverse_charge, ad_mismatch.
-       Run: all met on the schematic; threshold 7.73 mV at |mean| + 3 sigma (every sample positive), one conduction interval a half cycle and no reverse charge at every corner. The extracted core is not drawn yet.
+       Run: all met on the schematic; threshold 7.73 mV at \|mean\| + 3 sigma (every sample positive), one conduction interval a half cycle and no reverse charge at every corner. The extracted core is not drawn yet.
    * - No flip ever starts while VR exceeds 2 Voc. From reset with Cp discharged at Voc = 1.0 V and
        VR = 3.0 V the transducer never conducts, so no conduction end triggers a flip.
      - severe
