@@ -153,3 +153,57 @@ def worst_highest(figures):
     if not figures:
         raise MeasurementError("no figures to judge")
     return max(figures)
+
+
+def interval_ends(time, voltage, windows):
+    """|PZP - PZN| at the start and at the end of each interval between flips.
+
+    The start is the voltage that the last flip left, the end the voltage at
+    which the transducer stood when conduction ended; both must have one sign.
+    """
+    if not windows:
+        raise MeasurementError("no interval between flips")
+    pairs = []
+    for begin, end in windows:
+        first, last = float(np.interp(begin, time, voltage)), float(np.interp(end, time, voltage))
+        if first * last <= 0:
+            raise MeasurementError(f"the interval from {begin:g} to {end:g} s runs from {first:.3g} V to {last:.3g} V, "
+                                   "across zero, so no flip left it")
+        pairs.append((abs(first), abs(last)))
+    return pairs
+
+
+def sshi_ratio(pairs, vrail, voc):
+    """P / Pavs of the SSHI expression with the run's own voltages.
+
+    Each half cycle the source moves 2 Cp Voc; Cp takes Cp (V_end - V_start)
+    of it, and the rest reaches the rail at vrail, so
+    P / Pavs = 2 vrail (2 Voc - (V_end - V_start)) / Voc^2, averaged over the
+    intervals. With V_end = vrail and V_start = eta vrail it is the SSHI
+    expression 2 vrail (2 Voc - (1 - eta) vrail) / Voc^2.
+    """
+    if not pairs or vrail <= 0 or voc <= 0:
+        raise MeasurementError("the SSHI expression needs intervals, a positive rail and a positive Voc")
+    return float(np.mean([2 * vrail * (2 * voc - (last - first)) / voc ** 2 for first, last in pairs]))
+
+
+def source_share(time, source, windows, cp, voc):
+    """Mean |charge| that the source moves in each window, as a share of 2 Cp Voc, its charge in a half cycle."""
+    if not windows or cp <= 0 or voc <= 0:
+        raise MeasurementError("the source's share needs windows, a positive Cp and a positive Voc")
+    return float(np.mean([abs(integral(time, source, begin, end)) for begin, end in windows])) / (2 * cp * voc)
+
+
+def delays_after_zero(time, source, events):
+    """For each event, the time since the source current last crossed zero."""
+    crossings = np.nonzero(np.sign(source[1:]) * np.sign(source[:-1]) < 0)[0]
+    # the crossing instant, interpolated between the samples around it
+    zeros = [time[k] - source[k] * (time[k + 1] - time[k]) / (source[k + 1] - source[k]) for k in crossings]
+    delays = []
+    for event in events:
+        before = [zero for zero in zeros if zero <= event]
+        if not before:
+            raise MeasurementError(f"no current zero of the source before {event:g} s")
+        delays.append(float(event - before[-1]))
+    return delays
+

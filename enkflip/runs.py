@@ -128,6 +128,7 @@ def whole_cycles(corner, code, vrail, name, pass_current, eta=0.65):
         "ad_pulses": measure.worst_count(counts),
         "logic_power_uw": measure.mean(time, table["v(vdd)"] * table["i(vmeter_vdd)"], start, stop) * 1e6,
         "charge_lost_pct": charge_lost(table, starts, offs, start, stop),
+        **sshi_terms(table, starts, offs, start, stop, vrail),
         "code_end": rig.read_code(table, time[-1]),
         "cpu_s": analysis_seconds(log),
         "reversals": reversals(log),
@@ -146,17 +147,43 @@ def flip_times(table, vlogic):
     return starts, [min((off for off in offs if off > flip), default=time[-1]) for flip in starts]
 
 
-def charge_lost(table, starts, offs, start, stop):
-    """Worst charge balance of the intervals between flips that begin in the measured cycle.
+def measured_intervals(table, starts, offs, start, stop):
+    """The intervals between flips that begin in the measured cycle.
 
     Each interval runs from the end of a flip's diode tail to the next flip,
     so Cp's inversion never falls inside one.
     """
-    time = table.time
-    windows = measure.quiet_windows(time, starts, offs, table["lind#branch"])
+    windows = measure.quiet_windows(table.time, starts, offs, table["lind#branch"])
     inside = [(begin, end) for begin, end in windows if start - PERIOD / 4 <= begin <= stop - PERIOD / 4]
     if len(inside) < 2:
         raise MeasurementError(f"{len(inside)} intervals between flips in the measured cycle, where two were expected")
+    return inside
+
+
+def sshi_terms(table, starts, offs, start, stop, vrail):
+    """What the SSHI expression assumes, read from the run.
+
+    The expression on the run's own voltages (the voltage each flip leaves and
+    the voltage at which the next flip starts), the conduction drop at the
+    flip's start over VR, the voltage a flip leaves as a share of VR, the
+    source's charge between flips as a share of 2 Cp Voc, and how long after
+    the source current's zero each flip starts.
+    """
+    voltage = table["v(pzp)"] - table["v(pzn)"]
+    intervals = measured_intervals(table, starts, offs, start, stop)
+    pairs = measure.interval_ends(table.time, voltage, intervals)
+    source = table["i(vmeter_source)"]
+    return {"sshi_run_ratio": measure.sshi_ratio(pairs, vrail, 1.0),
+            "conduction_drop_mv": 1e3 * (float(np.mean([last for _, last in pairs])) - vrail),
+            "after_flip_share": float(np.mean([first for first, _ in pairs])) / vrail,
+            "source_share_pct": 100 * measure.source_share(table.time, source, intervals, rig.CP, 1.0),
+            "flip_delay_us": 1e6 * float(np.mean(measure.delays_after_zero(table.time, source, [end for _, end in intervals])))}
+
+
+def charge_lost(table, starts, offs, start, stop):
+    """Worst charge balance of the intervals between flips that begin in the measured cycle."""
+    time = table.time
+    inside = measured_intervals(table, starts, offs, start, stop)
     voltage = table["v(pzp)"] - table["v(pzn)"]
     scale = 2 * rig.CP * 1.0
     return measure.worst_highest([measure.charge_lost_pct(time, table["i(vmeter_source)"], voltage, table["i(vmeter_vr)"],

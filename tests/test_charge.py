@@ -164,3 +164,66 @@ def test_missed_half_cycles_needs_a_conduction():
     from enkflip.runs import missed_half_cycles
     with pytest.raises(MeasurementError):
         missed_half_cycles([], 0.04)
+
+
+def test_sshi_ratio_known_answers():
+    # eta = 0.7 at VR = 3.0 V, Voc = 1.0 V: 2 * 3 * (2 - 0.3 * 3) = 6.6
+    assert measure.sshi_ratio([(2.1, 3.0)], 3.0, 1.0) == pytest.approx(6.6, rel=1e-9)
+    # a conduction drop of 30 mV takes 2 * 3 * 0.03 = 0.18 from it
+    assert measure.sshi_ratio([(2.1, 3.03)], 3.0, 1.0) == pytest.approx(6.42, rel=1e-9)
+    # two intervals are averaged
+    assert measure.sshi_ratio([(2.1, 3.0), (2.1, 3.03)], 3.0, 1.0) == pytest.approx(6.51, rel=1e-9)
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_sshi_ratio_matches_the_rail_charge_of_a_half_cycle(polarity):
+    time, source, voltage, rail, _ = half_cycle(polarity, leak=1e15)
+    pairs = measure.interval_ends(time, voltage, [(time[0], time[-1])])
+    assert pairs[0][0] == pytest.approx(2.1, rel=1e-6)
+    assert pairs[0][1] == pytest.approx(3.0, rel=1e-3)
+    # P / Pavs from the charge into the rail: 2 f VR Q / (Cp f Voc^2)
+    from_rail = 2 * 3.0 * measure.integral(time, rail, time[0], time[-1]) / CP
+    assert measure.sshi_ratio(pairs, 3.0, 1.0) == pytest.approx(from_rail, rel=0.01)
+
+
+def test_interval_ends_refuse_an_interval_across_zero():
+    time = np.linspace(0, 1e-3, 11)
+    voltage = np.linspace(-1.0, 1.0, 11)
+    with pytest.raises(MeasurementError):
+        measure.interval_ends(time, voltage, [(0.0, 1e-3)])
+
+
+def test_sshi_ratio_refuses_missing_input():
+    with pytest.raises(MeasurementError):
+        measure.interval_ends(np.linspace(0, 1, 3), np.ones(3), [])
+    with pytest.raises(MeasurementError):
+        measure.sshi_ratio([], 3.0, 1.0)
+    with pytest.raises(MeasurementError):
+        measure.sshi_ratio([(2.1, 3.0)], 0.0, 1.0)
+
+
+def test_source_share_of_whole_and_late_half_cycles():
+    time = np.linspace(0, 20e-3, 200001)
+    source = IPEAK * np.sin(2 * np.pi * 100 * time)
+    # a whole half cycle moves 2 Cp Voc
+    assert measure.source_share(time, source, [(0.0, 5e-3), (5e-3, 10e-3)], CP, 1.0) == pytest.approx(1.0, rel=1e-4)
+    # a half cycle's window 200 us late moves cos(2 pi 100 * 200 us) of it
+    late = [(0.2e-3, 5.2e-3), (5.2e-3, 10.2e-3)]
+    assert measure.source_share(time, source, late, CP, 1.0) == pytest.approx(np.cos(2 * np.pi * 100 * 0.2e-3), rel=1e-4)
+
+
+@pytest.mark.parametrize("polarity", [1, -1])
+def test_delays_after_zero_in_either_polarity(polarity):
+    time = np.linspace(0, 20e-3, 20001)
+    source = polarity * IPEAK * np.sin(2 * np.pi * 100 * (time - 0.3e-3))
+    delays = measure.delays_after_zero(time, source, [5.5e-3, 10.5e-3])
+    # zeros at 5.3 and 10.3 ms
+    assert delays == pytest.approx([0.2e-3, 0.2e-3], abs=2e-6)
+
+
+def test_delays_after_zero_and_source_share_refuse_missing_input():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(MeasurementError):
+        measure.delays_after_zero(time, np.ones(101), [0.5e-3])
+    with pytest.raises(MeasurementError):
+        measure.source_share(time, np.ones(101), [], CP, 1.0)
