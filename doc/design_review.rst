@@ -151,3 +151,11 @@ says that it has not yet run. Results quote the runs named in the README.
        doc/notes/cold-start-floating-switch.md.
      - The power bench at every corner and VR. Run: the clean-clone run of the README; no repeat at VR = 3.0
        or 1.5 V, and repeats recovered by the second setting at 4.0 V.
+   * - Net power below the SSHI expression. Typical, VR = 3.0 V: the expression at the flip bench's eta of
+       0.689 gives 6.39 x Pavs, and 6.27 x reach VR, while the charge balance between flips closes to 0.19%.
+     - moderate (a loss of 2%; every power row is met)
+     - Found, not changed: each flip starts 197.5 us after the source current's zero, once ON has fallen,
+       so the source moves only 98.96% of 2 Cp Voc between flips; with that share the expression on the
+       run's own voltages gives 6.29 x. doc/notes/sshi-gap-late-flip.md.
+     - The power bench prints flip_delay_us, source_share_pct, sshi_run_ratio, conduction_drop_mv and
+       after_flip_share at every corner and VR. Run: the clean-clone run of the README.

@@ -18,7 +18,7 @@ enkflipbridge is a parallel-SSHI rectifier for a piezoelectric transducer, for t
 
 ## Results
 
-Every figure below comes from the full sign-off run `signoff run signoff/enkflipbridge.toml` that `.ci/run` made on a clean clone of commit b092f97 on 2026-12-22 (SIGNOFF OPEN, every open item in signoff/pending; the core configuration signoff/enkflipbridge_core.toml ended in SIGNOFF PASS). Every whole-IP bench simulates the extracted netlists of ad_comp and bias (the drawn core) with the schematic netlists of the other blocks; the rows that the table marks "core" judge the extracted core alone. Corners are typical (tt, 27 C, VDD 1.8 V), slow (ss, 0 C, VDD 1.62 V) and fast (ff, 70 C, VDD 1.98 V), with VR at 3.0 V unless the row says otherwise.
+Every figure below comes from the full sign-off run `signoff run signoff/enkflipbridge.toml` that `.ci/run` made on a clean clone of commit b678b01 on 2026-12-22 (SIGNOFF OPEN, every open item in signoff/pending; the core configuration signoff/enkflipbridge_core.toml ended in SIGNOFF PASS). Every whole-IP bench simulates the extracted netlists of ad_comp and bias (the drawn core) with the schematic netlists of the other blocks; the rows that the table marks "core" judge the extracted core alone. Corners are typical (tt, 27 C, VDD 1.8 V), slow (ss, 0 C, VDD 1.62 V) and fast (ff, 70 C, VDD 1.98 V), with VR at 3.0 V unless the row says otherwise.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -45,11 +45,11 @@ Every figure below comes from the full sign-off run `signoff run signoff/enkflip
 
 The logic-rail power covers the transistor parts on VDD only, because the co-simulated logic draws nothing in ngspice. At the fast corner with VR = 1.5 V it rises to 0.85 uW, where VCC sits below VDD and the VDD-side inverters of the level shifters see an input high of only 1.5 V.
 
-Against the SSHI expression: with the flip efficiency of 0.689 that the typical flip bench read at code 32, P = 2 Cp f VR (2 Voc - (1 - eta) VR) gives 6.39 x Pavs at VR = 3.0 V. The typical run delivers 6.21 x net, and its control current (0.197 uA from 3.0 V) takes 0.06 x, so 6.27 x reaches VR before control. The remaining 0.12 x (about 2%) is a loss not yet found, and stands in signoff/pending as sshi_gap; the conduction drops, the NVC's 17 mV at 126 uA (typical) and the active diode's threshold of about +6 mV, would account for about 0.04 x of it through the (1 - eta) term of the expression, and were not measured as a loss in the whole-IP run. The charge balance of each interval between flips loses at most 0.19% of 2 Cp Voc at typical.
+Against the SSHI expression: with the flip efficiency of 0.689 that the typical flip bench read at code 32, P = 2 Cp f VR (2 Voc - (1 - eta) VR) gives 6.39 x Pavs at VR = 3.0 V. The typical run delivers 6.21 x net, and its control current (0.197 uA from 3.0 V) takes 0.06 x, so 6.27 x reaches VR before control. The expression assumes that each flip starts at the source current's zero; in the circuit it starts 197.5 us after it (flip_delay_us), once the reversed current has pulled VNVC to within about 1 mV of VR and ON has fallen, so between flips the source moves only 98.96% of its 2 Cp Voc (source_share_pct). The expression on the run's own voltages (sshi_run_ratio, 6.42 x) with that share gives 6.29 x, and the 1 - share left out is worth the 0.12 x between the expression and the run (doc/notes/sshi-gap-late-flip.md). The charge balance of each interval between flips loses at most 0.19% of 2 Cp Voc at typical.
 
 The cold start reaches VR = 1.5 V at 43.6 ms at the slow corner, with the bias started at 21.6 ms, against 60 ms; the recorded run at Voc = 1.9 V, 0.1 V below the row's, takes 48.8 ms (doc/records.md). The plan's estimate, with each cycle adding 4 Cp (Voc - V') to Cr and conduction starting at V' = max(1.2 V, VR + 0.05 V), is about 52 ms. Before this figure could be measured, the unpowered switch was found floating on S and ringing with the inductor, which held the solver to steps of tens of nanoseconds (doc/notes/cold-start-floating-switch.md).
 
-The whole of `.ci/run` took 24.6 minutes on 8 cores for this run, with two recorded-run jobs sharing the machine; the clean-clone run of the commit before it (2d2e77b, the same circuit with the earlier restart logic) took 19.2 minutes. The power bench's 20 ms whole-IP runs took 100 to 157 CPU seconds (cycles_cpu_s) at every corner and VR. Benchmark figures of the specification's plan are 30 minutes for CI and 5 CPU minutes for a 20 ms run.
+The whole of `.ci/run` took 22.2 minutes on 8 cores for this run, with nothing else running on the machine. The power bench's 20 ms whole-IP runs took 83 to 138 CPU seconds (cycles_cpu_s) at every corner and VR. Benchmark figures of the specification's plan are 30 minutes for CI and 5 CPU minutes for a 20 ms run.
 
 ## Ports
 
