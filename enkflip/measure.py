@@ -196,9 +196,12 @@ def source_share(time, source, windows, cp, voc):
 
 def delays_after_zero(time, source, events):
     """For each event, the time since the source current last crossed zero."""
-    crossings = np.nonzero(np.sign(source[1:]) * np.sign(source[:-1]) < 0)[0]
+    # sign changes between neighbouring nonzero samples, so that a sample lying
+    # exactly on zero neither hides a crossing nor counts as one
+    live = np.nonzero(source != 0)[0]
+    turns = [(k, m) for k, m in zip(live, live[1:]) if source[k] * source[m] < 0]
     # the crossing instant, interpolated between the samples around it
-    zeros = [time[k] - source[k] * (time[k + 1] - time[k]) / (source[k + 1] - source[k]) for k in crossings]
+    zeros = [time[k] - source[k] * (time[m] - time[k]) / (source[m] - source[k]) for k, m in turns]
     delays = []
     for event in events:
         before = [zero for zero in zeros if zero <= event]

@@ -113,6 +113,7 @@ def whole_cycles(corner, code, vrail, name, pass_current, eta=0.65):
     if len(halves) < 2:
         raise MeasurementError(f"{name}: {len(halves)} half cycles between flips in the measured cycle, where two were expected")
     counts = measure.pulses_per_window(time, table["v(xdut.on)"], 0.3 * vrail, 0.7 * vrail, halves)
+    intervals = measured_intervals(table, starts, offs, start, stop)
 
     # the probe reads the channel current's magnitude, so the voltage across the pass signs it
     pass_signed = measure.signed_by_voltage(table[pass_current], table["v(xdut.vnvc)"] - table["v(vr)"])
@@ -127,8 +128,8 @@ def whole_cycles(corner, code, vrail, name, pass_current, eta=0.65):
         "control_ua": measure.mean(time, control_current, start, stop) * 1e6,
         "ad_pulses": measure.worst_count(counts),
         "logic_power_uw": measure.mean(time, table["v(vdd)"] * table["i(vmeter_vdd)"], start, stop) * 1e6,
-        "charge_lost_pct": charge_lost(table, starts, offs, start, stop),
-        **sshi_terms(table, starts, offs, start, stop, vrail),
+        "charge_lost_pct": charge_lost(table, intervals),
+        **sshi_terms(table, intervals, vrail),
         "code_end": rig.read_code(table, time[-1]),
         "cpu_s": analysis_seconds(log),
         "reversals": reversals(log),
@@ -160,7 +161,7 @@ def measured_intervals(table, starts, offs, start, stop):
     return inside
 
 
-def sshi_terms(table, starts, offs, start, stop, vrail):
+def sshi_terms(table, intervals, vrail):
     """What the SSHI expression assumes, read from the run.
 
     The expression on the run's own voltages (the voltage each flip leaves and
@@ -170,7 +171,6 @@ def sshi_terms(table, starts, offs, start, stop, vrail):
     the source current's zero each flip starts.
     """
     voltage = table["v(pzp)"] - table["v(pzn)"]
-    intervals = measured_intervals(table, starts, offs, start, stop)
     pairs = measure.interval_ends(table.time, voltage, intervals)
     source = table["i(vmeter_source)"]
     return {"sshi_run_ratio": measure.sshi_ratio(pairs, vrail, 1.0),
@@ -180,10 +180,9 @@ def sshi_terms(table, starts, offs, start, stop, vrail):
             "flip_delay_us": 1e6 * float(np.mean(measure.delays_after_zero(table.time, source, [end for _, end in intervals])))}
 
 
-def charge_lost(table, starts, offs, start, stop):
-    """Worst charge balance of the intervals between flips that begin in the measured cycle."""
+def charge_lost(table, inside):
+    """Worst charge balance of the intervals between flips of the measured cycle."""
     time = table.time
-    inside = measured_intervals(table, starts, offs, start, stop)
     voltage = table["v(pzp)"] - table["v(pzn)"]
     scale = 2 * rig.CP * 1.0
     return measure.worst_highest([measure.charge_lost_pct(time, table["i(vmeter_source)"], voltage, table["i(vmeter_vr)"],

@@ -227,3 +227,11 @@ def test_delays_after_zero_and_source_share_refuse_missing_input():
         measure.delays_after_zero(time, np.ones(101), [0.5e-3])
     with pytest.raises(MeasurementError):
         measure.source_share(time, np.ones(101), [], CP, 1.0)
+
+
+def test_delays_after_zero_see_a_crossing_through_an_exact_zero_sample():
+    time = np.linspace(0, 20e-3, 201)
+    source = IPEAK * np.sin(2 * np.pi * 100 * time)
+    source[50] = 0.0  # the zero at 5 ms lands on a sample
+    delays = measure.delays_after_zero(time, source, [5.2e-3, 10.2e-3])
+    assert delays == pytest.approx([0.2e-3, 0.2e-3], abs=2e-6)

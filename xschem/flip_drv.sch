@@ -1247,3 +1247,9 @@ mult=1
 C {devices/lab_pin.sym} 1640 3870 0 1 {name=l315 lab=SR5}
 C {devices/lab_pin.sym} 1640 3930 0 1 {name=l316 lab=VSS}
 C {devices/lab_pin.sym} 1620 3900 0 0 {name=l317 lab=VSS}
+T {49k unit of the 294k hold} 170 3890 0 0 0.2 0.2 {}
+T {49k unit of the 294k hold} 470 3890 0 0 0.2 0.2 {}
+T {49k unit of the 294k hold} 770 3890 0 0 0.2 0.2 {}
+T {49k unit of the 294k hold} 1070 3890 0 0 0.2 0.2 {}
+T {49k unit of the 294k hold} 1370 3890 0 0 0.2 0.2 {}
+T {49k unit of the 294k hold} 1670 3890 0 0 0.2 0.2 {}

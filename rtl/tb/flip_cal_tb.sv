@@ -46,6 +46,12 @@ module flip_cal_tb;
   // flip count, for the restart checks
   always @(posedge flip) flips_seen++;
 
+  // reset pulse, and the flip count started again for the restart checks
+  task automatic restart_from_reset();
+    rst_n = 0; clocks(2); rst_n = 1;
+    flips_seen = 0;
+  endtask
+
   initial begin
     clocks(3);
     check("outputs low in reset", !flipx && !flipn && !flip && !cmp_en);
@@ -137,8 +143,7 @@ module flip_cal_tb;
 
     // restart: intervals of 5000 clocks and no conduction. The first flip
     // comes at an interval's middle, the later ones half a period apart.
-    rst_n = 0; clocks(2); rst_n = 1;
-    flips_seen = 0;
+    restart_from_reset();
     repeat (3) begin
       clocks(5000);
       pzp_low = ~pzp_low;
@@ -169,8 +174,7 @@ module flip_cal_tb;
     // the interval cut by a reset is no measurement: one edge after reset
     // gives nothing to predict from
     pzp_low = 1;
-    rst_n = 0; clocks(2); rst_n = 1;
-    flips_seen = 0;
+    restart_from_reset();
     clocks(2000);
     pzp_low = 0;
     clocks(4000);
@@ -180,8 +184,7 @@ module flip_cal_tb;
     // transducer swings between 0 and 2 Voc, so the two levels of pzp_low
     // differ in length and half of one would place the flip off the peak
     pzp_low = 0;
-    rst_n = 0; clocks(2); rst_n = 1;
-    flips_seen = 0;
+    restart_from_reset();
     clocks(3000);
     pzp_low = 1;
     clocks(4000);
