@@ -14,7 +14,7 @@ The expression assumes that each flip starts at the source current's zero, when 
 
 With the source's share, the same expression gives 2 x 3.0 x (2 x 0.9896 - 0.930) = 6.29 x against the 6.27 x that reach VR. The 1.04% of 2 Cp Voc that the late start leaves out is worth 0.12 x, the whole gap; the rest, 0.02 x, is of the order of the charge lost between flips.
 
-These figures were first computed from the cycles.txt of the power bench in the clean-clone run of b092f97 with the functions that benches/power.py now calls, and the clean-clone run of b678b01, whose power bench prints them, gave the same figures.
+These figures were first computed from the cycles.txt of the power bench in the clean-clone run of b092f97 with the functions that benches/power.py now calls, and the clean-clone runs of b678b01 and fc13fc0, whose power bench prints them, gave the same figures.
 
 ## Fix
 
