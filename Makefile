@@ -2,9 +2,9 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := nvc ad_pass ad_comp bias zc_comp flip_drv flip_sw ls_down
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout core-plot test signoff power crossings records clean
+.PHONY: all netlists rtl layout model logic flow core-plot test signoff power crossings records clean
 
-all: netlists rtl layout
+all: netlists rtl layout model logic
 
 netlists: $(NETLISTS)
 
@@ -50,3 +50,23 @@ crossings: all
 
 records: all
 	python3 benches/records.py records $(RECORD:%=--record %)
+
+MODEL_SOURCES := model/enk_model_pkg.sv model/enk_plant.sv model/model_top.sv rtl/flip_cal.sv
+
+model: build/model/model_top
+
+build/model/model_top: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary --timing --no-sched-zero-delay -j 2 --top-module model_top -Mdir build/model/obj -o ../model_top $(MODEL_SOURCES)
+
+# the kit's stock OpenROAD flow on flip_cal, into build/flow
+flow:
+	python3 flow/run_flow.py --out build/flow
+
+LOGIC_SOURCES := model/enk_model_pkg.sv model/enk_plant.sv rtl/flip_cal.sv model/logic_tb.sv
+
+logic: build/logic/logic_tb
+
+build/logic/logic_tb: $(LOGIC_SOURCES)
+	@mkdir -p build/logic
+	verilator --binary --timing --no-sched-zero-delay -j 2 --top-module logic_tb -Mdir build/logic/obj -o ../logic_tb $(LOGIC_SOURCES)

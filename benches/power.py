@@ -4,10 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from enkflip import rig
-from enkflip.runs import calibrate, whole_cycles
-
-# channel current of the pass device, read as its magnitude
-PASS_CURRENT = "@m.xdut.xpass.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]"
+from enkflip.runs import PASS_CURRENT, calibrate, whole_cycles
 
 
 def main():

@@ -7,6 +7,8 @@ from .solver import SETTINGS
 from .waveform import integral, read_table
 
 CONDUCTION_END = 30e-6
+# channel current of the pass device, read as its magnitude
+PASS_CURRENT = "@m.xdut.xpass.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]"
 # ON falls once VNVC has sunk to within about 1 mV of VR, which the reversed
 # source current takes 150 to 200 us after the current zero to bring about
 FLIP_RUN = 300e-6
@@ -93,7 +95,7 @@ def whole_cycles(corner, code, vrail, name, pass_current, eta=0.65):
     # room for the flip that closes the measured cycle, up to 500 us after its current zero
     stop = MEASURED[1] + 0.3e-3
     vectors = (f"v(rail) v(vdd) v(xdut.on) i(vmeter_vr) i(vmeter_vcc) i(vmeter_vdd) {pass_current} "
-               "v(xdut.vnvc) v(vr) v(pzp) v(pzn) i(vmeter_source) lind#branch v(xdut.flipx_a) v(xdut.flipn_a) "
+               "v(xdut.vnvc) v(vr) v(pzp) v(pzn) i(vmeter_source) lind#branch v(xdut.flipx_a) v(xdut.flipn_a) v(xdut.gx) v(xdut.gn) v(lx) "
                "v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)")
     control = [f"save {vectors}", f"tran 20n {stop} 0 2u", f"wrdata {table_name} {vectors}"]
     log, retries = simulate(corner, f"whole IP at code {code}", parameters, initial, control, name)

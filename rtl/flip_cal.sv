@@ -146,6 +146,7 @@ module flip_cal #(
   logic        low_last;
   logic        edge_seen;
   logic        opened_by_flip;
+  logic        flip_edge;
   logic [13:0] since_edge;
   logic [13:0] since_flip;
   logic [14:0] since_conduction;
@@ -162,6 +163,7 @@ module flip_cal #(
       low_last       <= 1'b0;
       edge_seen      <= 1'b0;
       opened_by_flip <= 1'b0;
+      flip_edge      <= 1'b0;
       since_edge     <= '0;
       length_high    <= '0;
       length_low     <= '0;
@@ -169,12 +171,16 @@ module flip_cal #(
       valid_low      <= 1'b0;
     end else begin
       low_last <= low;
+      if (start)
+        flip_edge <= 1'b0;
       if (warm != 2'd3)
         warm <= warm + 2'd1;
       if (edge_now) begin
         // an interval cut short by a restart flip would halve the estimate,
-        // so only intervals opened and closed by the same kind of edge count
-        if (edge_seen && opened_by_flip == edge_flip) begin
+        // so only intervals opened and closed by the same kind of edge count;
+        // at a long code Cp rings back across the trip inside one flip, and
+        // only the flip's first edge may close a level
+        if (edge_seen && opened_by_flip == edge_flip && !(edge_flip && flip_edge)) begin
           if (low_last) begin
             length_low <= since_edge;
             valid_low  <= 1'b1;
@@ -185,10 +191,13 @@ module flip_cal #(
         end
         edge_seen      <= 1'b1;
         opened_by_flip <= edge_flip;
+        flip_edge      <= edge_flip;
         since_edge     <= '0;
-      end else if (restart_fire && start && since_edge >= 14'(TIMEOUT))
+      end else if (restart_fire && start && since_edge >= 14'(TIMEOUT)) begin
+        // a timeout flip opens no level, so its own edge starts a fresh one
         since_edge <= '0;
-      else if (since_edge != '1)
+        edge_seen  <= 1'b0;
+      end else if (since_edge != '1)
         since_edge <= since_edge + 14'd1;
     end
   end
@@ -241,8 +250,10 @@ module flip_cal #(
     if (armed) begin
       if (since_edge >= 14'(TIMEOUT))
         restart_fire = 1'b1;
+      // at or past, because a new level length can shorten the half period
+      // below a count that has already gone by
       else if (chained)
-        restart_fire = predicted && since_flip == half_period;
+        restart_fire = predicted && since_flip >= half_period;
       else
         restart_fire = predicted && since_edge == middle;
     end

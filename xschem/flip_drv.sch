@@ -472,10 +472,10 @@ C {devices/lab_pin.sym} 120 1450 0 1 {name=l96 lab=BOOT}
 C {devices/lab_pin.sym} 80 1420 0 0 {name=l97 lab=CHG}
 C {devices/lab_pin.sym} 120 1420 0 1 {name=l98 lab=BOOT}
 T {charge switch, well on boot} 190 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1420 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=76 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1420 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=98 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1390 0 1 {name=l99 lab=BOOT}
 C {devices/lab_pin.sym} 520 1450 0 1 {name=l100 lab=S}
-T {138 pf, 31x the 4.4 pf switch gates} 610 1400 0 0 0.2 0.2 {}
+T {178 pf, 31x the 5.7 pf switch gates} 610 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 940 1420 0 0 {name=D1
 model=model__parasitic__diode_pw2dn
 area=1
@@ -819,8 +819,8 @@ C {devices/lab_pin.sym} 120 2520 0 1 {name=l172 lab=S}
 T {predriver} 190 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 2520 0 0 {name=M40
 L=0.5
-W=60
-nf=6
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -835,11 +835,11 @@ C {devices/lab_pin.sym} 540 2490 0 1 {name=l173 lab=BOOT}
 C {devices/lab_pin.sym} 540 2550 0 1 {name=l174 lab=GX}
 C {devices/lab_pin.sym} 500 2520 0 0 {name=l175 lab=AX}
 C {devices/lab_pin.sym} 540 2520 0 1 {name=l176 lab=BOOT}
-T {6.3 pc gate in under 5 ns} 610 2500 0 0 0.2 0.2 {}
+T {8.1 pc gate in under 5 ns} 610 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 2520 0 0 {name=M41
 L=0.5
-W=30
-nf=3
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1066,8 +1066,8 @@ C {devices/lab_pin.sym} 540 3180 0 1 {name=l224 lab=S}
 T {predriver} 610 3160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 3180 0 0 {name=M60
 L=0.5
-W=60
-nf=6
+W=80
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1082,11 +1082,11 @@ C {devices/lab_pin.sym} 960 3150 0 1 {name=l225 lab=BOOT}
 C {devices/lab_pin.sym} 960 3210 0 1 {name=l226 lab=GN}
 C {devices/lab_pin.sym} 920 3180 0 0 {name=l227 lab=AN}
 C {devices/lab_pin.sym} 960 3180 0 1 {name=l228 lab=BOOT}
-T {6.3 pc gate in under 5 ns} 1030 3160 0 0 0.2 0.2 {}
+T {8.1 pc gate in under 5 ns} 1030 3160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 3180 0 0 {name=M61
 L=0.5
-W=30
-nf=3
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

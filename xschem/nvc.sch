@@ -10,8 +10,8 @@ C {devices/iopin.sym} -200 220 0 0 {name=p3 lab=VNVC}
 C {devices/iopin.sym} -200 280 0 0 {name=p4 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 100 0 0 {name=M1
 L=0.5
-W=40
-nf=4
+W=60
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -26,11 +26,11 @@ C {devices/lab_pin.sym} 120 70 0 1 {name=l1 lab=PZP}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l3 lab=PZN}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l4 lab=VSS}
-T {7.5 mv at 126 ua with 3 v drive} 190 80 0 0 0.2 0.2 {}
+T {11 mv at 126 ua with 1.5 v drive, slow cold} 190 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 100 0 0 {name=M2
 L=0.5
-W=40
-nf=4
+W=60
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -45,11 +45,11 @@ C {devices/lab_pin.sym} 540 70 0 1 {name=l5 lab=PZN}
 C {devices/lab_pin.sym} 540 130 0 1 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 500 100 0 0 {name=l7 lab=PZP}
 C {devices/lab_pin.sym} 540 100 0 1 {name=l8 lab=VSS}
-T {7.5 mv at 126 ua with 3 v drive} 610 80 0 0 0.2 0.2 {}
+T {11 mv at 126 ua with 1.5 v drive, slow cold} 610 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 320 0 0 {name=M3
 L=0.5
-W=100
-nf=10
+W=200
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -64,11 +64,11 @@ C {devices/lab_pin.sym} 120 290 0 1 {name=l9 lab=VNVC}
 C {devices/lab_pin.sym} 120 350 0 1 {name=l10 lab=PZP}
 C {devices/lab_pin.sym} 80 320 0 0 {name=l11 lab=PZN}
 C {devices/lab_pin.sym} 120 320 0 1 {name=l12 lab=VNVC}
-T {10 mv at 126 ua with 3 v drive} 190 300 0 0 0.2 0.2 {}
+T {14 mv at 126 ua with 1.5 v drive, slow cold} 190 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 320 0 0 {name=M4
 L=0.5
-W=100
-nf=10
+W=200
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -83,4 +83,4 @@ C {devices/lab_pin.sym} 540 290 0 1 {name=l13 lab=VNVC}
 C {devices/lab_pin.sym} 540 350 0 1 {name=l14 lab=PZN}
 C {devices/lab_pin.sym} 500 320 0 0 {name=l15 lab=PZP}
 C {devices/lab_pin.sym} 540 320 0 1 {name=l16 lab=VNVC}
-T {10 mv at 126 ua with 3 v drive} 610 300 0 0 0.2 0.2 {}
+T {14 mv at 126 ua with 1.5 v drive, slow cold} 610 300 0 0 0.2 0.2 {}

@@ -24,4 +24,7 @@ if bias_up gt rail_up
   let start_ms = 1e3 * bias_up
 end
 print start_ms
+set wr_singlescale
+set wr_vecnames
+wrdata coldstart.txt v(rail) v(xdut.ibad)
 .endc

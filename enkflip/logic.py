@@ -1,0 +1,93 @@
+import re
+import subprocess
+from pathlib import Path
+
+from . import MeasurementError
+from . import model
+
+ROOT = Path(__file__).resolve().parents[1]
+BINARY = ROOT / "build" / "logic" / "logic_tb"
+NOMINAL = ROOT / "tests" / "cases" / "model_nominal.txt"
+
+CHECKS = ("start", "order_pzp_high", "order_pzn_high", "step_widen_pzp_high", "step_widen_pzn_high",
+          "step_narrow_pzp_high", "step_narrow_pzn_high", "saturate_47", "saturate_16", "code", "load_between",
+          "load_during", "restart_middle", "restart_timeout", "restart_chain", "restart_shortened",
+          "restart_ringback", "restart_disarm", "enable")
+
+FAILURE = re.compile(r"^FAIL ([a-z0-9_]+) at (\d+\.\d) us: (.+)$")
+EVENTS = re.compile(r"^events_([a-z0-9_]+) = (\S+)$")
+TOTAL = re.compile(r"^failures = (\S+)$")
+WHOLE = re.compile(r"^\d+$")
+
+
+def whole(text, what):
+    if not WHOLE.match(text):
+        raise MeasurementError(f"{what}: {text!r} is not a whole number")
+    return int(text)
+
+
+def parse(text, source="logic bench output"):
+    """The failure count and the events seen by each check; any other line fails."""
+    failures, events, listed = None, {}, []
+    for count, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or model.FINISH.match(line):
+            continue
+
+        found = FAILURE.match(line)
+        if found:
+            if found[1] not in CHECKS:
+                raise MeasurementError(f"{source}: line {count} fails an unknown check {found[1]}")
+            listed.append(line)
+            continue
+
+        found = EVENTS.match(line)
+        if found:
+            name = found[1]
+            if name not in CHECKS:
+                raise MeasurementError(f"{source}: line {count} counts an unknown check {name}")
+            if name in events:
+                raise MeasurementError(f"{source}: events_{name} is printed twice")
+            events[name] = whole(found[2], f"{source}: events_{name}")
+            continue
+
+        found = TOTAL.match(line)
+        if found and failures is None:
+            failures = whole(found[1], f"{source}: failures")
+            continue
+        raise MeasurementError(f"{source}: line {count} is not a bench line: {line!r}")
+
+    if failures is None:
+        raise MeasurementError(f"{source}: no failures line")
+    missing = [name for name in CHECKS if name not in events]
+    if missing:
+        raise MeasurementError(f"{source}: no events line for {', '.join(missing)}")
+    # a check that saw nothing checked nothing, whatever the total says
+    empty = [name for name in CHECKS if events[name] == 0]
+    if empty:
+        raise MeasurementError(f"{source}: no event seen by {', '.join(empty)} (failures = {failures})")
+    if failures != len(listed):
+        raise MeasurementError(f"{source}: failures = {failures} but {len(listed)} FAIL lines")
+    return failures, events
+
+
+def run(folder, binary=BINARY):
+    """One run of the logic bench in folder on the nominal parameters, with params.txt and logic.log kept there."""
+    binary = Path(binary)
+    if not binary.is_file():
+        raise MeasurementError(f"{binary} is missing: run make logic")
+    params = model.read_params(NOMINAL)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    model.write_params(params, folder / "params.txt")
+
+    arguments = [f"+{name}={value!r}" for name, value in params.items()]
+    result = subprocess.run([str(binary), *arguments, "+verilator+quiet"], cwd=folder, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "logic.log").write_text(output)
+    if result.returncode != 0:
+        fatal = [line for line in output.splitlines() if "%Fatal" in line or "%Error" in line]
+        reason = "; ".join(fatal[:2]) or f"exit {result.returncode}"
+        raise MeasurementError(f"the logic bench failed in {folder}: {reason}")
+    return parse(output, str(folder / "logic.log"))

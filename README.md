@@ -69,13 +69,13 @@ The whole of `.ci/run` took 20.5 minutes on 8 cores for this run, with nothing e
 
 | Cell | Ports | Function |
 |---|---|---|
-| nvc | PZP PZN VNVC VSS | Cross-coupled NVC, 17 mV drop at 126 uA (typical) |
+| nvc | PZP PZN VNVC VSS | Cross-coupled NVC, 9.9 mV drop at 126 uA (typical), 25 mV at VR = 1.5 V, slow and cold |
 | ad_pass | VNVC VR GATE VSS | 300 um / 0.5 um PMOS pass, body switched to the higher of VNVC and VR, with the kit's vertical PNPs to VSS |
 | ad_comp | VNVC VR GATE ON IB VCC VSS | Common-gate comparator driving GATE as a linear loop at a +6 mV threshold; ON is high while the pass conducts and falls below 0.1 to 0.4 uA. Drawn |
 | bias | VCC VSS IBAD IBZC | Beta multiplier on res_high_po_0p35 with start-up; sources about 50 nA into each IB pin. Drawn |
 | zc_comp | LX PZN EN FLIP SIGN IB VCC VDD VSS | Sign of the residual current, sampled about 150 ns after FLIP falls and held on SIGN; each input divider has its own foot switch, so nothing joins LX and PZN while EN is low |
 | flip_drv | FLIPX FLIPN GX GN S VCC VDD VSS | Bootstrapped gate drivers floating on S, with S held at VSS between flips, and through 294 kohm while the logic rail is off |
-| flip_sw | LX PZN GX GN S VR VSS | Two 1.4 mm NMOS on S in a deep n-well on VR, LX clamps to VSS and VR |
+| flip_sw | LX PZN GX GN S VR VSS | Two 1.8 mm NMOS on S in a deep n-well on VR, LX clamps to VSS and VR |
 | ls_down | A Y VDD VSS | Thick-oxide inverter on VDD; ON becomes AD_ON_N and PZP becomes PZP_LOW |
 
 ad_pass has a VSS port for the collectors of its PNPs. Because ls_down inverts, flip_cal takes the active diode's state as ad_on_n.
@@ -98,6 +98,14 @@ The tests, which `.ci/run` calls, build the netlists, the logic and the layouts 
 
     make test
 
+The behavioural model, its logic bench and the flow build and run on their own:
+
+    make model      # build/model/model_top, the plant of model/ around rtl/flip_cal.sv
+    make logic      # build/logic/logic_tb, the self-checking bench of flip_cal around the model
+    make flow       # the stock OpenROAD flow on flip_cal into build/flow
+
+`signoff sim signoff/enkflipbridge.toml model --corner slow` runs the block benches of benches/model at that corner, writes the model's parameters and prints the calibration from reset, and at typical also runs the whole IP on transistors for the agreement figure.
+
 Two longer jobs are recorded runs outside CI. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (benches/crossings.toml) and writes doc/crossings.md. `make records` runs the restart bench at VR = 1.5 and 4.0 V at the slow and fast corners, eight cycles from reset at VR = 4.0 V, slow, the cold start at Voc = 1.9 V and zc_comp's sign decision over 20 mismatch samples, and writes doc/records.md.
 
 ## Simulation notes
@@ -112,7 +120,7 @@ The power bench signs the pass device's probe current by the voltage across the 
 
 ## Tools
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog (with the ivlng library of ngspice), xschem, Magic, Python 3 with NumPy and pytest, the SKY130 PDK under PDK_ROOT, and `signoff`, the sign-off command of this machine, which also runs Netgen and KLayout for the drawn core. `signoff run signoff/enkflipbridge_core.toml` and `signoff run signoff/enkflipbridge.toml` judge every row of the specification. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
+The project needs ngspice with XSPICE and d_cosim, Icarus Verilog (with the ivlng library of ngspice), Verilator, xschem, Magic, Python 3 with NumPy and pytest, the SKY130 PDK under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with its sky130hd platform (OpenROAD and Yosys), and `signoff`, the sign-off command of this machine, which also runs Netgen and KLayout for the drawn core. `signoff run signoff/enkflipbridge_core.toml` and `signoff run signoff/enkflipbridge.toml` judge every row of the specification. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The datasheet's plots are drawn with matplotlib (doc/requirements.txt), which CI does not need.
 
 ## Layout of the repository
 
@@ -121,9 +129,11 @@ The project needs ngspice with XSPICE and d_cosim, Icarus Verilog (with the ivln
 | xschem/ | Leaf cells, one schematic and symbol each |
 | layout/ | Magic scripts of the drawn core |
 | spice/ | The top level, enkflipbridge, in SPICE |
-| rtl/ | flip_cal and its d_cosim wrapper, with a directed Icarus testbench |
-| benches/ | Decks and command benches of the rows, block benches in benches/blocks, the crossing configuration |
+| rtl/ | flip_cal and its d_cosim wrapper, with a directed Icarus testbench, the reset test and the activity testbench of the flow |
+| model/ | The behavioural model in real-number SystemVerilog and the logic bench around it |
+| flow/ | The flow script, its configuration and constraints, and the OpenROAD scripts that read its figures |
+| benches/ | Decks and command benches of the rows, block benches in benches/blocks, the model's block benches in benches/model, the crossing configuration |
 | enkflip/ | Measurement code of the command benches |
 | signoff/ | The two configurations, the copies of the locked limits and the pending list |
 | tests/ | Tests of the measurement code, their cases, and the planted faults |
-| doc/ | Design review table, design notes, the crossing and record tables, the picture of the core |
+| doc/ | The datasheet and its plotting script, design review table, design notes, the crossing and record tables, the picture of the core |
