@@ -11,7 +11,6 @@ status as its table.md gives them.
 """
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
@@ -26,39 +25,17 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from enkflip import MeasurementError  # noqa: E402
+from enkflip.datasheet import CORNERS, descriptions, judged, rows, table_lines, transistor_points  # noqa: E402
 from enkflip.waveform import read_table  # noqa: E402
 
-CORNERS = ("typical", "slow", "fast")
 COLOURS = {"typical": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
 SIZE = (6.4, 3.6)
 DPI = 100
 
 
-def rows(path):
-    if not path.is_file():
-        raise MeasurementError(f"{path}: missing")
-    with path.open() as handle:
-        found = list(csv.DictReader(handle))
-    if not found:
-        raise MeasurementError(f"{path}: no rows")
-    return found
-
-
-def transistor_points(spec):
-    """Net power over Pavs of the power bench at VR = 1.5, 3.0 and 4.0 V, by corner."""
-    points = {corner: {} for corner in CORNERS}
-    for row in rows(spec / "values.csv"):
-        if row["row"] not in ("net_power", "function_corners"):
-            continue
-        corner, _, rail = row["where"].partition("_vdd_")
-        if corner in points:
-            points[corner][float(rail) if rail else 3.0] = float(row["value"])
-    return points
-
-
 def power_against_rail(spec, out):
     figure, axes = plt.subplots(figsize=SIZE)
-    measured = transistor_points(spec)
+    measured = transistor_points(rows(spec / "values.csv"))
     for corner in CORNERS:
         sweep = rows(spec / "model_vr" / corner / "sweep.csv")
         rail = [float(row["vr_v"]) for row in sweep]
@@ -133,59 +110,15 @@ def one_flip(spec, out):
     save(figure, out / "flip.png")
 
 
-def judged(spec):
-    """Limit and status of each row, by its description, from the run's own table."""
+def table(spec, config):
+    """Prints the datasheet's table of rows from the run's values.csv and table.md."""
     path = spec / "table.md"
     if not path.is_file():
         raise MeasurementError(f"{path}: missing")
-    lines = [line for line in path.read_text().splitlines() if line.startswith("| ")]
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
-    wanted = ("Row", "Limit", "Status")
-    if any(name not in header for name in wanted):
-        raise MeasurementError(f"{path}: no {', '.join(wanted)} columns")
-    found = []
-    for line in lines[1:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != len(header):
-            raise MeasurementError(f"{path}: a line of {len(cells)} cells: {line}")
-        found.append({name: cells[header.index(name)] for name in wanted})
-    return found
-
-
-def figure_text(value):
-    number = float(value)
-    return f"{number:.3g}" if abs(number) >= 1e-3 or number == 0 else f"{number:.2e}"
-
-
-def table(spec, config):
-    """The datasheet's rows: each row and rail with its figure at each corner."""
-    import tomllib
-
-    described = {}
-    for path in (config, config.with_name(config.stem + ".limits.toml")):
-        for entry in tomllib.loads(path.read_text()).get("spec", []):
-            described[entry["name"]] = entry.get("about", entry["name"])
-    verdicts = {line["Row"]: line for line in judged(spec)}
-
-    lines = {}
-    for row in rows(spec / "values.csv"):
-        corner, _, rail = row["where"].partition("_vdd_")
-        key = (row["row"], rail)
-        entry = lines.setdefault(key, {"unit": row["unit"], "netlist": set(), "corners": {}})
-        entry["corners"][corner] = figure_text(row["value"])
-        entry["netlist"].add(row["netlist"])
-
-    print("| Row | Limit | Typical | Slow | Fast | Unit | Netlist | Status |")
-    print("|---|---|---|---|---|---|---|---|")
-    for (name, rail), entry in lines.items():
-        about = described.get(name)
-        if about is None:
-            raise MeasurementError(f"values.csv: row {name} is in neither configuration")
-        verdict = verdicts.get(about, {"Limit": "", "Status": ""})
-        shown = about + (f" (VR = {rail} V)" if rail else "")
-        cells = [entry["corners"].get(corner, "") for corner in CORNERS]
-        print(f"| {shown} | {verdict['Limit']} | {' | '.join(cells)} | {entry['unit']} | "
-              f"{', '.join(sorted(entry['netlist']))} | {verdict['Status']} |")
+    limits = config.with_name(config.stem + ".limits.toml")
+    described = descriptions(config.read_text(), limits.read_text())
+    for line in table_lines(rows(spec / "values.csv"), judged(path.read_text(), str(path)), described):
+        print(line)
 
 
 def save(figure, path):
