@@ -29,6 +29,8 @@ from enkflip.datasheet import CORNERS, descriptions, judged, rows, table_lines, 
 from enkflip.waveform import read_table  # noqa: E402
 
 COLOURS = {"typical": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+STYLES = {"typical": "-", "slow": "--", "fast": ":"}
+WIDTHS = {"typical": 3.0, "slow": 2.0, "fast": 1.5}
 SIZE = (6.4, 3.6)
 DPI = 100
 
@@ -57,8 +59,10 @@ def calibration(spec, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         flips = rows(spec / "model" / corner / "calibration.csv")
+        # the corners can give the same codes, so each has its own line style and width
         axes.step([int(row["flip"]) for row in flips], [int(row["code"]) for row in flips], where="post",
-                  color=COLOURS[corner], label=f"{corner}, optimum {flips[0]['optimum']}")
+                  color=COLOURS[corner], linestyle=STYLES[corner], linewidth=WIDTHS[corner],
+                  label=f"{corner}, optimum {flips[0]['optimum']}")
         axes.axhline(int(flips[0]["optimum"]), color=COLOURS[corner], linestyle=":", linewidth=0.8)
     axes.set_xlabel("flip from reset")
     axes.set_ylabel("width code")
@@ -94,11 +98,13 @@ def one_flip(spec, out):
     inside = (time > start - 5e-6) & (time < start + 45e-6)
     shown = (time[inside] - start) * 1e6
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    upper.plot(shown, (table["v(pzp)"] - table["v(pzn)"])[inside], label="PZP - PZN")
-    upper.plot(shown, 1e3 * table["lind#branch"][inside] / 100, label="inductor current (100 mA/V)")
-    upper.set_ylabel("V")
+    upper.plot(shown, (table["v(pzp)"] - table["v(pzn)"])[inside], color="tab:blue", label="PZP - PZN")
+    upper.set_ylabel("PZP - PZN (V)", color="tab:blue")
     upper.grid(True, alpha=0.3)
-    upper.legend(fontsize=7)
+    # the rig's inductor element runs from PZP to LX, so its branch current is positive from PZP into LX
+    current = upper.twinx()
+    current.plot(shown, 1e3 * table["lind#branch"][inside], color="tab:orange")
+    current.set_ylabel("inductor current, PZP to LX (mA)", color="tab:orange")
     lower.plot(shown, table["v(xdut.gx)"][inside], label="GX")
     lower.plot(shown, table["v(xdut.gn)"][inside], label="GN")
     lower.plot(shown, table["v(lx)"][inside], label="LX")

@@ -62,10 +62,11 @@ def parse(text, source="logic bench output"):
     missing = [name for name in CHECKS if name not in events]
     if missing:
         raise MeasurementError(f"{source}: no events line for {', '.join(missing)}")
-    # a check that saw nothing checked nothing, whatever the total says
-    empty = [name for name in CHECKS if events[name] == 0]
-    if empty:
-        raise MeasurementError(f"{source}: no event seen by {', '.join(empty)} (failures = {failures})")
+    # a check that saw nothing checked nothing: the bench must count it as a failure of its own
+    unlisted = [name for name in CHECKS if events[name] == 0
+                and not any(FAILURE.match(line)[1] == name and line.endswith(": no event seen") for line in listed)]
+    if unlisted:
+        raise MeasurementError(f"{source}: no event seen by {', '.join(unlisted)} and no failure for it")
     if failures != len(listed):
         raise MeasurementError(f"{source}: failures = {failures} but {len(listed)} FAIL lines")
     return failures, events

@@ -63,7 +63,7 @@ def one_flip(corner, code, polarity, vrail, name):
 
 
 def calibrate(corner, vrail, name, runs=12):
-    """The trim search: one-flip runs from code 24, alternating polarity, until the sign turns."""
+    """The trim search: one-flip runs from code 28, alternating polarity, until the sign turns."""
     results = []
 
     def step_after(code):
@@ -74,7 +74,7 @@ def calibrate(corner, vrail, name, runs=12):
               f"efficiency {result['efficiency']:.4f}", flush=True)
         return result["step"]
 
-    code, _ = trim.walk(step_after, runs=runs)
+    code, _ = trim.walk(step_after, start=trim.SEARCH_START, runs=runs)
     return code, results
 
 

@@ -3,6 +3,12 @@ from . import MeasurementError
 CODE_RESET = 24
 CODE_MIN = 16
 CODE_MAX = 47
+# The benches' trim search starts here rather than at the reset code: the
+# flip's optimum sits near the LC half period, pi sqrt(1 mH x 100 nF) = 31.4 us,
+# and in the clean-clone sign-off run of commit 1e9983b all twelve trim searches
+# from 24 (power and flip benches, every corner, VR = 1.5, 3.0 and 4.0 V) turned
+# at 32, so 28 saves four one-flip runs a search and still walks up.
+SEARCH_START = 28
 
 
 def walk(step_after, start=CODE_RESET, runs=12):

@@ -50,6 +50,17 @@ def test_parse_rejects_garbled_output(old, new):
         logic.parse(KNOWN.replace(old, new))
 
 
+def test_a_check_that_saw_nothing_is_a_failure_of_its_own():
+    seen_nothing = KNOWN.replace("events_restart_chain = 8\n", "events_restart_chain = 0\n").replace(
+        "failures = 2\n", "FAIL restart_chain at 560000.0 us: no event seen\nfailures = 3\n")
+    failures, events = logic.parse(seen_nothing)
+    assert failures == 3
+    assert events["restart_chain"] == 0
+    # the failure line must name the check that saw nothing
+    with pytest.raises(MeasurementError, match="restart_chain"):
+        logic.parse(seen_nothing.replace("FAIL restart_chain at 560000.0", "FAIL enable at 560000.0"))
+
+
 def test_parse_rejects_empty_output():
     with pytest.raises(MeasurementError, match="failures"):
         logic.parse("")
