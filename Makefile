@@ -2,7 +2,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := nvc ad_pass ad_comp bias zc_comp flip_drv flip_sw ls_down
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl layout model logic flow core-plot test signoff power crossings records clean
+.PHONY: all netlists rtl layout model logic flow core-plot datasheet-plots test signoff power crossings records clean
 
 all: netlists rtl layout model logic
 
@@ -28,6 +28,12 @@ PYTHON_EXE ?= python3
 
 core-plot: layout
 	$(PYTHON_EXE) doc/plot_core.py
+
+# the datasheet's curves and table from the folder of a whole sign-off run (RUN)
+RUN ?= build/signoff/enkflipbridge
+datasheet-plots:
+	python3 doc/plot_datasheet.py $(RUN)
+	python3 doc/plot_datasheet.py $(RUN) --table
 
 clean:
 	rm -rf build
