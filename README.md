@@ -18,38 +18,45 @@ enkflipbridge is a parallel-SSHI rectifier for a piezoelectric transducer, for t
 
 ## Results
 
-Every figure below comes from the full sign-off run `signoff run signoff/enkflipbridge.toml` that `.ci/run` made on a clean clone of commit fc13fc0 on 2026-12-22 (SIGNOFF OPEN, every open item in signoff/pending; the core configuration signoff/enkflipbridge_core.toml ended in SIGNOFF PASS). Every whole-IP bench simulates the extracted netlists of ad_comp and bias (the drawn core) with the schematic netlists of the other blocks; the rows that the table marks "core" judge the extracted core alone. Corners are typical (tt, 27 C, VDD 1.8 V), slow (ss, 0 C, VDD 1.62 V) and fast (ff, 70 C, VDD 1.98 V), with VR at 3.0 V unless the row says otherwise.
+Every figure below comes from the full sign-off run `signoff run signoff/enkflipbridge.toml` that `.ci/run` made on a clean clone of commit f180043 on 2026-12-23 (SIGNOFF PASS, with the three planted faults caught; the core configuration signoff/enkflipbridge_core.toml ended in SIGNOFF PASS). Every whole-IP bench simulates the extracted netlists of ad_comp and bias (the drawn core) with the schematic netlists of the other blocks; the rows that the table marks "core" judge the extracted core alone. Corners are typical (tt, 27 C, VDD 1.8 V), slow (ss, 0 C, VDD 1.62 V) and fast (ff, 70 C, VDD 1.98 V), with VR at 3.0 V unless the row says otherwise. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row with its description, the SSHI account, the logic's figures, the model's parameters and the plots.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Net power over Pavs, Voc = 1.0 V, VR = 3.0 V | at least 3.0 | 6.21 | 6.24 | 6.11 | schematic + extracted core | met |
-| Net power over Pavs, stretch | at least 5.0 (typical) | 6.21 | | | schematic + extracted core | met |
-| Net power over Pavs at VR = 1.5 V | at least 1.0 | 4.27 | 4.25 | 4.26 | schematic + extracted core | met |
-| Net power over Pavs at VR = 4.0 V | at least 1.0 | 5.97 | 6.01 | 5.81 | schematic + extracted core | met |
-| Flip efficiency with the calibrated code | at least 0.60 | 0.689 (code 32) | 0.690 (code 32) | 0.685 (code 32) | schematic + extracted core | met |
-| Flip efficiency at code 24 | reported | 0.606 | 0.606 | 0.609 | schematic + extracted core | |
-| Reverse charge through the active diode | at most 3% | 7.7e-6% | 5.3e-4% | 3.9e-5% | schematic + extracted core | met |
-| Charge lost over the worst interval between flips, of 2 Cp Voc | at most 2% (own row) | 0.19% | 0.15% | 0.39% | schematic + extracted core | met |
-| Control supply current at VR = 3.0 V | at most 1.5 uA (typical) | 0.197 uA | 0.174 uA | 0.251 uA | schematic + extracted core | met |
+| Net power over Pavs, Voc = 1.0 V, VR = 3.0 V | at least 3.0 | 6.37 | 6.39 | 6.28 | schematic + extracted core | met |
+| Net power over Pavs, stretch | at least 5.0 (typical) | 6.37 | | | schematic + extracted core | met |
+| Net power over Pavs at VR = 1.5 V | at least 1.0 | 4.37 | 4.34 | 4.35 | schematic + extracted core | met |
+| Net power over Pavs at VR = 4.0 V | at least 1.0 | 6.21 | 6.25 | 6.07 | schematic + extracted core | met |
+| Flip efficiency with the calibrated code | at least 0.60 | 0.697 (code 32) | 0.699 (code 32) | 0.694 (code 32) | schematic + extracted core | met |
+| Flip efficiency at code 24 | reported | 0.613 | 0.613 | 0.615 | schematic + extracted core | |
+| Reverse charge through the active diode | at most 3% | 8.5e-6% | 4.6e-4% | 3.7e-5% | schematic + extracted core | met |
+| Charge lost over the worst interval between flips, of 2 Cp Voc | at most 2% (own row) | 0.19% | 0.16% | 0.42% | schematic + extracted core | met |
+| Control supply current at VR = 3.0 V | at most 1.5 uA (typical) | 0.205 uA | 0.174 uA | 0.254 uA | schematic + extracted core | met |
 | Conduction intervals a half cycle | exactly 1 | 1 | 1 | 1 | schematic + extracted core | met |
 | Active-diode threshold, \|mean\| + 3 sigma, 40 samples, VR = 1.5 V | at most 20 mV (slow) | | 8.46 mV | | extracted core | met |
-| Cold start to VR = 1.5 V with the bias started, Voc = 2.0 V, Cr = 1 uF | at most 60 ms (slow) | | 43.6 ms | | schematic + extracted core | met |
-| Bias start-up, worst of a 10 ms ramp and a 1 us step | at most 1 ms | | 0.031 ms (worst) | | extracted core | met |
+| Cold start to VR = 1.5 V with the bias started, Voc = 2.0 V, Cr = 1 uF | at most 60 ms (slow) | | 43.5 ms | | schematic + extracted core | met |
+| Bias start-up, worst of a 10 ms ramp and a 1 us step | at most 1 ms | 0.030 ms | 0.031 ms | 0.021 ms | extracted core | met |
 | Restart from reset with Cp discharged, VR = 3.0 V | at most 3 cycles (own row) | 1.90 cycles | | | schematic + extracted core | met |
 | Reverse charge of one conduction end, 20 mismatch samples | at most 3% (own row) | 1.2e-3% | | | schematic + extracted core | met |
-| Loop phase margin at the pass gate, 1 uA, VR = 1.5 and 4.0 V | at least 45 degrees (own row) | | 62.0 degrees (worst, slow, VR = 4.0 V) | | schematic + extracted core | met |
+| Loop phase margin at the pass gate, 1 uA, VR = 1.5 and 4.0 V | at least 45 degrees (own row) | | 58.7 degrees (worst, slow, VR = 4.0 V) | | schematic + extracted core | met |
 | zc_comp idle current between LX and PZN, 4.0 V both ways | at most 10 nA (own row) | | | 0.22 nA (worst) | schematic | met |
 | Wrong SIGN samples of 64, each solver setting | at most 0 (own row) | 0 | 0 | 0 | schematic | met |
-| Logic-rail power at VR = 3.0 V | reported | 0.0013 uW | 0.0007 uW | 0.0089 uW | schematic + extracted core | |
-| Calibration, model agreement, logic bench, reset test, flow | see signoff/pending | | | | | not built |
+| Calibration: flips from reset to within one code of the optimum | at most 32 | 6 | 6 | 6 | model on block benches | met |
+| Model net power against the transistors, VR = 3.0 V | at most 10% (typical) | 0.43% | | | model and schematic + extracted core | met |
+| Model against the SSHI expression, worst of VR = 1.5 to 4.0 V | at most 5% (own row) | 2.99% | 2.50% | 4.07% | model on block benches | met |
+| Failed checks of the logic bench around the model | at most 0 | 0 | | | RTL and model, Verilator | met |
+| Output bits unknown in the reset test | at most 0 | 0 | | | RTL, Icarus | met |
+| Routing violations of flip_cal, stock OpenROAD flow, sky130hd | at most 0 | 0 | | | routed logic | met |
+| Worst slack of flip_cal at the slow and fast corners, 5% derate | at least 0 ns | 0.098 ns (hold, fast) | | | routed logic | met |
+| Logic-rail power of the transistor parts at VR = 3.0 V | reported | 0.0013 uW | 0.0007 uW | 0.0088 uW | schematic + extracted core | |
+| Power estimate of flip_cal at 1 MHz, one vibration cycle's activity | reported | 11.6 uW (estimate) | | | routed logic, OpenSTA | |
 
-The logic-rail power covers the transistor parts on VDD only, because the co-simulated logic draws nothing in ngspice. At the fast corner with VR = 1.5 V it rises to 0.85 uW, where VCC sits below VDD and the VDD-side inverters of the level shifters see an input high of only 1.5 V.
+The logic-rail power of the transistor parts covers the level shifters and drivers on VDD only, because the co-simulated logic draws nothing in ngspice. At the fast corner with VR = 1.5 V it rises to 0.69 uW, where VCC sits below VDD and the VDD-side inverters of the level shifters see an input high of only 1.5 V. The flow's estimate of flip_cal itself, 11.6 uW from VDD, is OpenSTA's power report on the routed netlist with the activity of the flow script's own Icarus run over one 10 ms vibration cycle; the clock tree (54.5%) and the flip-flops (43.6%) take nearly all of it, as the logic has no clock gating.
 
-Against the SSHI expression: with the flip efficiency of 0.689 that the typical flip bench read at code 32, P = 2 Cp f VR (2 Voc - (1 - eta) VR) gives 6.39 x Pavs at VR = 3.0 V. The typical run delivers 6.21 x net, and its control current (0.197 uA from 3.0 V) takes 0.06 x, so 6.27 x reaches VR before control. The expression assumes that each flip starts at the source current's zero; in the circuit it starts 197.5 us after it (flip_delay_us), once the reversed current has pulled VNVC to within about 1 mV of VR and ON has fallen, so between flips the source moves only 98.96% of its 2 Cp Voc (source_share_pct). The expression on the run's own voltages (sshi_run_ratio, 6.42 x) with that share gives 6.29 x, and the 1 - share left out is worth the 0.12 x between the expression and the run (doc/notes/sshi-gap-late-flip.md). The charge balance of each interval between flips loses at most 0.19% of 2 Cp Voc at typical.
+Against the SSHI expression: with the flip efficiency of 0.697 that the typical flip bench read at code 32, P = 2 Cp f VR (2 Voc - (1 - eta) VR) gives 6.55 x Pavs at VR = 3.0 V. The typical run delivers 6.37 x net, and its control current (0.205 uA from 3.0 V) takes 0.06 x, so 6.43 x reaches VR before control. The expression assumes that each flip starts at the source current's zero; in the circuit it starts 194 us after it (flip_delay_us), once the reversed current has pulled VNVC to within about 1 mV of VR and ON has fallen, so between flips the source moves only 99.00% of its 2 Cp Voc (source_share_pct). The expression on the run's own voltage after each flip (after_flip_share 0.699) with that share gives 6.45 x, within 0.02 x of the run, and the 1 - share left out is worth the 0.12 x between the ideal expression and the run (doc/notes/sshi-gap-late-flip.md). The charge balance of each interval between flips loses at most 0.19% of 2 Cp Voc at typical and 0.42% at fast, where it accounts for the 0.05 x left over. The datasheet gives the account at each corner.
 
-The cold start reaches VR = 1.5 V at 43.6 ms at the slow corner, with the bias started at 21.6 ms, against 60 ms; the recorded run at Voc = 1.9 V, 0.1 V below the row's, takes 48.8 ms (doc/records.md). The plan's estimate, with each cycle adding 4 Cp (Voc - V') to Cr and conduction starting at V' = max(1.2 V, VR + 0.05 V), is about 52 ms. Before this figure could be measured, the unpowered switch was found floating on S and ringing with the inductor, which held the solver to steps of tens of nanoseconds (doc/notes/cold-start-floating-switch.md).
+The cold start reaches VR = 1.5 V at 43.5 ms at the slow corner, with the bias started at 21.5 ms, against 60 ms; the recorded run at Voc = 1.9 V, 0.1 V below the row's, takes 48.7 ms (doc/records.md). The plan's estimate, with each cycle adding 4 Cp (Voc - V') to Cr and conduction starting at V' = max(1.2 V, VR + 0.05 V), is about 52 ms. Before this figure could be measured, the unpowered switch was found floating on S and ringing with the inductor, which held the solver to steps of tens of nanoseconds (doc/notes/cold-start-floating-switch.md).
 
-The whole of `.ci/run` took 20.5 minutes on 8 cores for this run, with nothing else running on the machine. The power bench's 20 ms whole-IP runs took 72 to 125 CPU seconds (cycles_cpu_s) at every corner and VR. Benchmark figures of the specification's plan are 30 minutes for CI and 5 CPU minutes for a 20 ms run.
+The whole of `.ci/run` took 22.2 minutes on 8 cores for this run, with nothing else running on the machine. The power bench's 20 ms whole-IP runs took 151 to 245 CPU seconds (cycles_cpu_s) at every corner and VR. Benchmark figures of the specification's plan are 30 minutes for CI and 5 CPU minutes for a 20 ms run.
 
 ## Ports
 
@@ -120,7 +127,7 @@ The power bench signs the pass device's probe current by the voltage across the 
 
 ## Tools
 
-The project needs ngspice with XSPICE and d_cosim, Icarus Verilog (with the ivlng library of ngspice), Verilator, xschem, Magic, Python 3 with NumPy and pytest, the SKY130 PDK under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with its sky130hd platform (OpenROAD and Yosys), and `signoff`, the sign-off command of this machine, which also runs Netgen and KLayout for the drawn core. `signoff run signoff/enkflipbridge_core.toml` and `signoff run signoff/enkflipbridge.toml` judge every row of the specification. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The datasheet's plots are drawn with matplotlib (doc/requirements.txt), which CI does not need.
+The project needs ngspice with XSPICE and d_cosim, Icarus Verilog (with the ivlng library of ngspice), Verilator, xschem, Magic, Python 3 with NumPy and pytest, the SKY130 PDK under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME with its sky130hd platform (OpenROAD and Yosys), and `signoff`, the sign-off command of this machine, which also runs Netgen and KLayout for the drawn core. `signoff run signoff/enkflipbridge_core.toml` and `signoff run signoff/enkflipbridge.toml` judge every row of the specification. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. The datasheet's plots are drawn with matplotlib (doc/requirements.txt) by `make datasheet-plots RUN=build/signoff/enkflipbridge`, which CI does not need.
 
 ## Layout of the repository
 

@@ -31,4 +31,4 @@ The slow_hot_rc_low and flip_supply figures before the change are those of doc/c
 
 ## Cost
 
-The VCC charge a flip rises by 5.0 pC at the typical corner. At two flips per 100 Hz cycle that adds about 1 nA to the control current, which was 0.197 uA against its limit of 1.5 uA. The power bench was not run with this change. The bootstrap takes 22 more MIM cells (about 0.02 mm2), and the switch devices take 29 % more area.
+The VCC charge a flip rises by 5.0 pC at the typical corner. At two flips per 100 Hz cycle that adds about 1 nA to the control current, which was 0.197 uA against its limit of 1.5 uA. The power bench was not run with this change at first; in the clean-clone sign-off run of 1e9983b, with this switch and the wider NVC, the control current read 0.205 uA at typical (0.174 and 0.254 uA at slow and fast), and the flip efficiency at the calibrated code 0.697, 0.699 and 0.694. The bootstrap takes 22 more MIM cells (about 0.02 mm2), and the switch devices take 29 % more area.

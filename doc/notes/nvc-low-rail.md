@@ -19,4 +19,4 @@ The 1.5 V figures are from `signoff sim benches/crossings.toml nvc_drop --corner
 
 The added gate area is about 60 um2 on each of PZP and PZN, a few tenths of a picofarad beside the transducer's Cp of 100 nF. An operating point of the NVC alone at the fast corner, 70 C and 4.0 V, with PZP and VNVC at 4.0 V and PZN at VSS, gives an off-state leakage of 1.56 nA through the NMOS and 47 pA through the PMOS (before: 1.04 nA and 26 pA), against a peak transducer current of 63 uA at Voc = 1.0 V.
 
-Cold start with attempt 1, `signoff sim signoff/enkflipbridge.toml coldstart --corner slow -j 1`: the rail passed 1.5 V at 43.5 ms with the bias started at 21.5 ms, against the 60 ms limit (before: 43.6 ms). The power bench was not run, so the reverse charge, net power and the model's nvc_drop_v have not been measured with the new sizes.
+Cold start with attempt 1, `signoff sim signoff/enkflipbridge.toml coldstart --corner slow -j 1`: the rail passed 1.5 V at 43.5 ms with the bias started at 21.5 ms, against the 60 ms limit (before: 43.6 ms). The power bench was not run with this change at first. The clean-clone sign-off run of 1e9983b, the first with these sizes and the wider flip switch, gave a net power of 6.37, 6.39 and 6.28 x Pavs at typical, slow and fast (6.21, 6.24 and 6.11 before both changes, in the run of fc13fc0), a reverse charge of at most 4.6e-4% (slow), and the model's nvc_drop_v read 9.8, 9.5 and 10.5 mV at VR = 3.0 V.
