@@ -13,6 +13,7 @@ import re
 import tomllib
 
 from enkflip import MeasurementError
+from enkflip.model import number
 
 CORNERS = ("typical", "slow", "fast")
 # the power rows whose net power over Pavs the plot of power against VR shows
@@ -58,13 +59,6 @@ def rows(path):
     if not found:
         raise MeasurementError(f"{path}: no rows")
     return found
-
-
-def number(text, what):
-    try:
-        return float(text)
-    except (TypeError, ValueError):
-        raise MeasurementError(f"{what}: {text!r} is not a number") from None
 
 
 def split_where(where):

@@ -1,5 +1,4 @@
 import re
-import subprocess
 from pathlib import Path
 
 from . import MeasurementError
@@ -74,21 +73,6 @@ def parse(text, source="logic bench output"):
 
 def run(folder, binary=BINARY):
     """One run of the logic bench in folder on the nominal parameters, with params.txt and logic.log kept there."""
-    binary = Path(binary)
-    if not binary.is_file():
-        raise MeasurementError(f"{binary} is missing: run make logic")
-    params = model.read_params(NOMINAL)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    model.write_params(params, folder / "params.txt")
-
-    arguments = [f"+{name}={value!r}" for name, value in params.items()]
-    result = subprocess.run([str(binary), *arguments, "+verilator+quiet"], cwd=folder, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (folder / "logic.log").write_text(output)
-    if result.returncode != 0:
-        fatal = [line for line in output.splitlines() if "%Fatal" in line or "%Error" in line]
-        reason = "; ".join(fatal[:2]) or f"exit {result.returncode}"
-        raise MeasurementError(f"the logic bench failed in {folder}: {reason}")
-    return parse(output, str(folder / "logic.log"))
+    # the bench's whole output is parsed, so a stray line on standard error fails it too
+    _, output = model.execute(binary, model.read_params(NOMINAL), folder, "logic")
+    return parse(output, str(Path(folder) / "logic.log"))

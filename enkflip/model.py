@@ -68,24 +68,36 @@ def write_params(params, path):
     Path(path).write_text("".join(f"{name} = {params[name]!r}\n" for name in NAMES if name in params))
 
 
-def run(params, folder, mode, **settings):
-    """One run of the model binary in folder, with params.txt and model.log kept there."""
-    if not BINARY.is_file():
-        raise MeasurementError(f"{BINARY} is missing: run make model")
+def execute(binary, params, folder, target, settings=()):
+    """One run of a Verilator binary of model/ in folder on params, with params.txt and TARGET.log kept there.
+
+    target names the make target that builds the binary; settings are more
+    plusargs. Returns the run's standard output and its whole output.
+    """
+    binary = Path(binary)
+    if not binary.is_file():
+        raise MeasurementError(f"{binary} is missing: run make {target}")
     params = check_params(params)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_params(params, folder / "params.txt")
 
-    arguments = [f"+{name}={value!r}" for name, value in params.items()]
-    arguments += [f"+mode={mode}"] + [f"+{name}={value}" for name, value in settings.items()]
-    result = subprocess.run([str(BINARY), *arguments, "+verilator+quiet"], cwd=folder, stdin=subprocess.DEVNULL,
+    arguments = [f"+{name}={value!r}" for name, value in params.items()] + list(settings)
+    result = subprocess.run([str(binary), *arguments, "+verilator+quiet"], cwd=folder, stdin=subprocess.DEVNULL,
                             capture_output=True, text=True)
-    (folder / "model.log").write_text(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    (folder / f"{target}.log").write_text(output)
     if result.returncode != 0:
-        fatal = [line for line in (result.stdout + result.stderr).splitlines() if "%Fatal" in line or "%Error" in line]
-        raise MeasurementError(f"the model failed in {folder}: {'; '.join(fatal[:2]) or f'exit {result.returncode}'}")
-    return parse(result.stdout, str(folder / "model.log"))
+        fatal = [line for line in output.splitlines() if "%Fatal" in line or "%Error" in line]
+        raise MeasurementError(f"the {target} run failed in {folder}: {'; '.join(fatal[:2]) or f'exit {result.returncode}'}")
+    return result.stdout, output
+
+
+def run(params, folder, mode, **settings):
+    """One run of the model binary in folder, with params.txt and model.log kept there."""
+    plusargs = [f"+mode={mode}"] + [f"+{name}={value}" for name, value in settings.items()]
+    stdout, _ = execute(BINARY, params, folder, "model", plusargs)
+    return parse(stdout, str(Path(folder) / "model.log"))
 
 
 def parse(text, source="model output"):

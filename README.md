@@ -76,7 +76,7 @@ The whole of `.ci/run` took 22.2 minutes on 8 cores for this run, with nothing e
 
 | Cell | Ports | Function |
 |---|---|---|
-| nvc | PZP PZN VNVC VSS | Cross-coupled NVC, 9.9 mV drop at 126 uA (typical), 25 mV at VR = 1.5 V, slow and cold |
+| nvc | PZP PZN VNVC VSS | Cross-coupled NVC, 9.8 mV drop at 126 uA (typical, VR = 3.0 V, the model bench's nvc deck in the run above), 25.2 mV at VR = 1.5 V, slow and cold (crossing bench, doc/notes/nvc-low-rail.md); schematic |
 | ad_pass | VNVC VR GATE VSS | 300 um / 0.5 um PMOS pass, body switched to the higher of VNVC and VR, with the kit's vertical PNPs to VSS |
 | ad_comp | VNVC VR GATE ON IB VCC VSS | Common-gate comparator driving GATE as a linear loop at a +6 mV threshold; ON is high while the pass conducts and falls below 0.1 to 0.4 uA. Drawn |
 | bias | VCC VSS IBAD IBZC | Beta multiplier on res_high_po_0p35 with start-up; sources about 50 nA into each IB pin. Drawn |
