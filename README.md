@@ -56,7 +56,7 @@ Against the SSHI expression: with the flip efficiency of 0.697 that the typical 
 
 The cold start reaches VR = 1.5 V at 43.5 ms at the slow corner, with the bias started at 21.5 ms, against 60 ms; the recorded run at Voc = 1.9 V, 0.1 V below the row's, takes 48.7 ms (doc/records.md). The plan's estimate, with each cycle adding 4 Cp (Voc - V') to Cr and conduction starting at V' = max(1.2 V, VR + 0.05 V), is about 52 ms. Before this figure could be measured, the unpowered switch was found floating on S and ringing with the inductor, which held the solver to steps of tens of nanoseconds (doc/notes/cold-start-floating-switch.md).
 
-The whole of `.ci/run` took 22.2 minutes on 8 cores for this run, with nothing else running on the machine. The power bench's 20 ms whole-IP runs took 151 to 245 CPU seconds (cycles_cpu_s) at every corner and VR. Benchmark figures of the specification's plan are 30 minutes for CI and 5 CPU minutes for a 20 ms run.
+The whole of `.ci/run` took 22.2 minutes on 8 cores for this run, with nothing else running on the machine. The clean-clone run of 6ea8941, whose changes touch only how the measurement code runs the model's binaries, printed the same datasheet table (`doc/plot_datasheet.py --table`), ended in SIGNOFF PASS for both configurations with every planted fault caught, and took 22.7 minutes. The power bench's 20 ms whole-IP runs took 151 to 245 CPU seconds (cycles_cpu_s) at every corner and VR. Benchmark figures of the specification's plan are 30 minutes for CI and 5 CPU minutes for a 20 ms run.
 
 ## Ports
 

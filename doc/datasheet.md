@@ -192,7 +192,7 @@ The drawn core, ad_comp (left) and bias, from the GDS that `make layout` builds 
 
 ## Open items
 
-In the run above both configurations ended in SIGNOFF PASS and every row of the specification was measured and met at every corner that it names; the three planted faults of signoff/enkflipbridge.toml and the one of signoff/enkflipbridge_core.toml were each caught. signoff/pending, which CI prints, then held one row, for this datasheet, which was not yet written; it holds none now. The whole of `.ci/run` took 22.2 minutes on 8 cores in that run. What remains open in the design:
+In the run above both configurations ended in SIGNOFF PASS and every row of the specification was measured and met at every corner that it names; the three planted faults of signoff/enkflipbridge.toml and the one of signoff/enkflipbridge_core.toml were each caught. signoff/pending, which CI prints, then held one row, for this datasheet, which was not yet written; it holds none now. The whole of `.ci/run` took 22.2 minutes on 8 cores in that run. The clean-clone run of 6ea8941 printed the same table, ended in SIGNOFF PASS for both configurations with every planted fault caught, and took 22.7 minutes. What remains open in the design:
 
 - Only ad_comp and bias are drawn. The other blocks (nvc, ad_pass, zc_comp, flip_drv, flip_sw, ls_down) are simulated from their schematic netlists, with wire loads in spice/enkflipbridge.spice standing for the wires between them and the core.
 - The flip starts about 200 us after the source current's zero, which costs about 2% of the output (see above).
