@@ -15,13 +15,20 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@
 
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := ad_comp bias
+LAYOUTS := ad_comp bias nvc ad_pass flip_sw flip_drv
+# power leaves simulated with identical parallel fingers merged
+MERGED := nvc ad_pass flip_sw flip_drv
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) $(MERGED:%=build/merged/%.spice)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	@test -s $@
+
+build/merged/%.spice: build/layout/%.gds layout/merge.tcl
+	@mkdir -p build/merged
+	cd build/merged && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/merge.tcl </dev/null
 	@test -s $@
 
 PYTHON_EXE ?= python3

@@ -1,5 +1,7 @@
 active-diode loop gain, broken at the pass gate with a Tian probe
 
+.include $ROOT/spice/ad_pass_wells.spice
+
 * rail held at vdd through the bench's 0.5 ohm on Cr, control supply tied to it
 vrail rail 0 {vdd}
 rrail rail vr 0.5
@@ -17,7 +19,8 @@ xbias vcc 0 ibad ibzc bias
 xcomp vnvc vr gate_drive on ibad vcc 0 ad_comp
 vprobe gate gate_drive dc 0 ac 0
 iprobe 0 gate dc 0 ac 0
-xpass vnvc vr gate 0 ad_pass
+xpass vnvc vr gate 0 body ad_pass
+xpass_wells vnvc vr body 0 ad_pass_wells
 xls on ad_on vdd 0 ls_down
 
 * zc_comp stand-in on ibzc

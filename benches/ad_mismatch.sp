@@ -1,5 +1,7 @@
 one conduction end of the rectifier alone, for mismatch samples
 
+.include $ROOT/spice/ad_pass_wells.spice
+
 * rail held at vdd on 10 uF, control supply tied to it
 vrail rail 0 {vdd}
 rrail rail vr 1
@@ -9,7 +11,8 @@ vlogic vdd 0 {vlogic}
 
 * rectifier, with an ammeter between the pass and the rail
 xnvc pzp pzn vnvc 0 nvc
-xpass vnvc vrp gate 0 ad_pass
+xpass vnvc vrp gate 0 body ad_pass
+xpass_wells vnvc vrp body 0 ad_pass_wells
 vpass vrp vr 0
 xcomp vnvc vr gate on ibad vcc 0 ad_comp
 xbias vcc 0 ibad ibzc bias

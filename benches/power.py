@@ -12,7 +12,8 @@ def main():
     code, trims = calibrate(corner, corner.vdd, "trim")
     figures = whole_cycles(corner, code, corner.vdd, "cycles", PASS_CURRENT)
     for name in ("net_power_ratio", "reverse_charge_pct", "control_ua", "ad_pulses", "logic_power_uw", "charge_lost_pct",
-                 "sshi_run_ratio", "conduction_drop_mv", "after_flip_share", "source_share_pct", "flip_delay_us"):
+                 "sshi_run_ratio", "conduction_drop_mv", "after_flip_share", "source_share_pct", "flip_delay_us",
+                 "pz_min_v", "vr_flip_peak_ma"):
         rig.printed(name, figures[name])
     rig.printed("code", code)
     rig.printed("cycles_cpu_s", figures["cpu_s"])

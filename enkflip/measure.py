@@ -210,3 +210,21 @@ def delays_after_zero(time, source, events):
         delays.append(float(event - before[-1]))
     return delays
 
+
+
+def least(time, signals, start, stop):
+    """The lowest value that any of the signals takes over [start, stop]."""
+    if not signals:
+        raise MeasurementError("no signal to read")
+    return float(min(np.min(window(time, values, start, stop)[1]) for values in signals))
+
+
+def peak_in_windows(time, current, windows):
+    """The sample of largest magnitude over the windows, with its sign."""
+    if not windows:
+        raise MeasurementError("no window to read a peak in")
+    peaks = []
+    for start, stop in windows:
+        _, values = window(time, current, start, stop)
+        peaks.append(values[np.argmax(np.abs(values))])
+    return float(max(peaks, key=abs))

@@ -5,19 +5,26 @@
 * every edge a breakpoint of the analog solver, which cost 30 times the
 * run time of a 20 ms run
 
+.include flip_sw_wells.spice
+.include flip_drv_wells.spice
+.include ad_pass_wells.spice
+
 .subckt enkflipbridge PZP PZN LX VR VCC VDD VSS CLK RST_N FLIP_EN CODE_LOAD
 + CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_IN5
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5
 
 * rectifier
 xnvc PZP PZN VNVC VSS nvc
-xpass VNVC VR GATE VSS ad_pass
+xpass VNVC VR GATE VSS BODY ad_pass
+xpass_wells VNVC VR BODY VSS ad_pass_wells
 xcomp VNVC VR GATE ON IBAD VCC VSS ad_comp
 xbias VCC VSS IBAD IBZC bias
 
 * flip path
-xdrv FLIPX_A FLIPN_A GX GN S VCC VDD VSS flip_drv
+xdrv FLIPX_A FLIPN_A GX GN S VCC VDD VSS BOOT flip_drv
+xdrv_wells BOOT S VSS flip_drv_wells
 xsw LX PZN GX GN S VR VSS flip_sw
+xsw_wells LX PZN S VR VSS flip_sw_wells
 xzc LX PZN CMP_EN_A FLIP_A SIGN IBZC VCC VDD VSS zc_comp
 
 * level shifters into the logic; ls_down inverts, so the logic sees ad_on_n

@@ -131,3 +131,41 @@ def test_worst_count_needs_counts():
 def test_worst_lowest_both_orders():
     assert measure.worst_lowest([0.62, 0.58]) == 0.58
     assert measure.worst_lowest([0.58, 0.62]) == 0.58
+
+
+def test_least_voltage_reads_the_dip_of_either_terminal():
+    time = np.linspace(0, 10e-6, 1001)
+    pzp = np.where((time > 2e-6) & (time < 2.5e-6), -0.4, 0.0)
+    pzn = np.where((time > 6e-6) & (time < 6.5e-6), -0.2, 3.0)
+    assert measure.least(time, [pzp, pzn], 0, 10e-6) == pytest.approx(-0.4)
+    assert measure.least(time, [pzn, pzp], 0, 10e-6) == pytest.approx(-0.4)
+    # the window leaves the deeper dip out
+    assert measure.least(time, [pzp, pzn], 3e-6, 10e-6) == pytest.approx(-0.2)
+
+
+def test_least_voltage_needs_a_signal_inside_the_run():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasurementError):
+        measure.least(time, [], 0, 1e-6)
+    with pytest.raises(MeasurementError):
+        measure.least(time, [np.zeros(11)], 0, 2e-6)
+
+
+def test_peak_in_windows_keeps_the_sign_of_the_largest():
+    time = np.linspace(0, 10e-6, 1001)
+    current = np.zeros_like(time)
+    current[(time > 1e-6) & (time < 1.1e-6)] = 2e-3
+    current[(time > 5e-6) & (time < 5.1e-6)] = -15e-3
+    windows = [(0.5e-6, 2e-6), (4.5e-6, 6e-6)]
+    assert measure.peak_in_windows(time, current, windows) == pytest.approx(-15e-3)
+    assert measure.peak_in_windows(time, current, windows[::-1]) == pytest.approx(-15e-3)
+    assert measure.peak_in_windows(time, -current, windows) == pytest.approx(15e-3)
+    assert measure.peak_in_windows(time, current, windows[:1]) == pytest.approx(2e-3)
+
+
+def test_peak_in_windows_needs_windows_inside_the_run():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasurementError):
+        measure.peak_in_windows(time, np.ones(11), [])
+    with pytest.raises(MeasurementError):
+        measure.peak_in_windows(time, np.ones(11), [(0.5e-6, 3e-6)])

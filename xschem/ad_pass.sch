@@ -8,6 +8,7 @@ C {devices/iopin.sym} 40 -700 0 0 {name=p1 lab=VNVC}
 C {devices/iopin.sym} 40 -660 0 0 {name=p2 lab=VR}
 C {devices/ipin.sym} 40 -620 0 0 {name=p3 lab=GATE}
 C {devices/iopin.sym} 40 -580 0 0 {name=p4 lab=VSS}
+C {devices/iopin.sym} 40 -540 0 0 {name=p5 lab=BODY}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -500 0 0 {name=MP1
 L=0.5
 W=300
@@ -66,22 +67,3 @@ C {devices/lab_pin.sym} 680 -250 0 0 {name=l10 lab=VNVC}
 C {devices/lab_pin.sym} 720 -220 0 1 {name=l11 lab=BODY}
 C {devices/lab_pin.sym} 720 -250 0 1 {name=l12 lab=BODY}
 T {mirror image of the other switch} 760 -270 0 0 0.2 0.2 {}
-T {p+ source and drain into the body well, collector to the substrate} 300 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 300 0 0 0 {name=Q1
-model=pnp_05v5_W3p40L3p40
-m=4
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l13 lab=VNVC}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l14 lab=BODY}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l15 lab=VSS}
-T {m=4 matches the 46 um2 of p+ on vnvc} 360 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 700 0 0 0 {name=Q2
-model=pnp_05v5_W3p40L3p40
-m=4
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 720 -30 0 1 {name=l16 lab=VR}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l17 lab=BODY}
-C {devices/lab_pin.sym} 720 30 0 1 {name=l18 lab=VSS}
-T {m=4 matches the 44 um2 of p+ on vr} 760 -20 0 0 0.2 0.2 {}

@@ -12,6 +12,7 @@ C {devices/iopin.sym} -200 340 0 0 {name=p5 lab=S}
 C {devices/iopin.sym} -200 400 0 0 {name=p6 lab=VCC}
 C {devices/iopin.sym} -200 460 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -200 520 0 0 {name=p8 lab=VSS}
+C {devices/iopin.sym} -200 580 0 0 {name=p9 lab=BOOT}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 100 0 0 {name=M1
 L=0.5
 W=2
@@ -472,28 +473,10 @@ C {devices/lab_pin.sym} 120 1450 0 1 {name=l96 lab=BOOT}
 C {devices/lab_pin.sym} 80 1420 0 0 {name=l97 lab=CHG}
 C {devices/lab_pin.sym} 120 1420 0 1 {name=l98 lab=BOOT}
 T {charge switch, well on boot} 190 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1420 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=98 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1420 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=128 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1390 0 1 {name=l99 lab=BOOT}
 C {devices/lab_pin.sym} 520 1450 0 1 {name=l100 lab=S}
-T {178 pf, 31x the 5.7 pf switch gates} 610 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 940 1420 0 0 {name=D1
-model=model__parasitic__diode_pw2dn
-area=1
-perim=80
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 940 1450 0 1 {name=l101 lab=S}
-C {devices/lab_pin.sym} 940 1390 0 1 {name=l102 lab=BOOT}
-T {sidewall only, kit rs stalls the solver at full area} 1030 1400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1360 1420 0 0 {name=D2
-model=model__parasitic__diode_ps2dn
-area=600
-perim=100
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1360 1450 0 1 {name=l103 lab=VSS}
-C {devices/lab_pin.sym} 1360 1390 0 1 {name=l104 lab=BOOT}
-T {dnw to substrate} 1450 1400 0 0 0.2 0.2 {}
+T {233 pf, 20x the 11.4 pf switch gates} 610 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1640 0 0 {name=M23
 L=20
 W=0.42
@@ -833,9 +816,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 2490 0 1 {name=l173 lab=BOOT}
 C {devices/lab_pin.sym} 540 2550 0 1 {name=l174 lab=GX}
-C {devices/lab_pin.sym} 500 2520 0 0 {name=l175 lab=AX}
+C {devices/lab_pin.sym} 500 2520 0 0 {name=l175 lab=PGX}
 C {devices/lab_pin.sym} 540 2520 0 1 {name=l176 lab=BOOT}
-T {8.1 pc gate in under 5 ns} 610 2500 0 0 0.2 0.2 {}
+T {full drive once s has risen, 8.1 pc in 20 ns} 610 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 2520 0 0 {name=M41
 L=0.5
 W=40
@@ -1080,9 +1063,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 960 3150 0 1 {name=l225 lab=BOOT}
 C {devices/lab_pin.sym} 960 3210 0 1 {name=l226 lab=GN}
-C {devices/lab_pin.sym} 920 3180 0 0 {name=l227 lab=AN}
+C {devices/lab_pin.sym} 920 3180 0 0 {name=l227 lab=PGN}
 C {devices/lab_pin.sym} 960 3180 0 1 {name=l228 lab=BOOT}
-T {8.1 pc gate in under 5 ns} 1030 3160 0 0 0.2 0.2 {}
+T {full drive once s has risen, 8.1 pc in 20 ns} 1030 3160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 3180 0 0 {name=M61
 L=0.5
 W=40
@@ -1253,3 +1236,307 @@ T {49k unit of the 294k hold} 770 3890 0 0 0.2 0.2 {}
 T {49k unit of the 294k hold} 1070 3890 0 0 0.2 0.2 {}
 T {49k unit of the 294k hold} 1370 3890 0 0 0.2 0.2 {}
 T {49k unit of the 294k hold} 1670 3890 0 0 0.2 0.2 {}
+T {gentle turn-on, gx} 100 4000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 4100 0 0 {name=MWX
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 4070 0 1 {name=l4001 lab=BOOT}
+C {devices/lab_pin.sym} 120 4130 0 1 {name=l4002 lab=WX}
+C {devices/lab_pin.sym} 80 4100 0 0 {name=l4003 lab=AX}
+C {devices/lab_pin.sym} 120 4100 0 1 {name=l4004 lab=BOOT}
+T {weak pull-up switch} 190 4080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 4100 0 0 {name=RWX
+L=90
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 520 4070 0 1 {name=l4005 lab=GX}
+C {devices/lab_pin.sym} 520 4130 0 1 {name=l4006 lab=WX}
+C {devices/lab_pin.sym} 500 4100 0 0 {name=l4007 lab=S}
+T {100k, about 20 ua into the gate: the switch's miller plateau then charges lx and s at under 1 ma} 610 4080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 4320 0 0 {name=RDX
+L=360
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 100 4290 0 1 {name=l4008 lab=AX}
+C {devices/lab_pin.sym} 100 4350 0 1 {name=l4009 lab=DX}
+C {devices/lab_pin.sym} 80 4320 0 0 {name=l4010 lab=S}
+T {400k with cd, about 400 ns} 190 4300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 4320 0 0 {name=CDX model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 4290 0 1 {name=l4011 lab=DX}
+C {devices/lab_pin.sym} 520 4350 0 1 {name=l4012 lab=S}
+T {1.3 pf delay} 610 4300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 4540 0 0 {name=MIPX
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 4510 0 1 {name=l4013 lab=BOOT}
+C {devices/lab_pin.sym} 120 4570 0 1 {name=l4014 lab=EX}
+C {devices/lab_pin.sym} 80 4540 0 0 {name=l4015 lab=DX}
+C {devices/lab_pin.sym} 120 4540 0 1 {name=l4016 lab=BOOT}
+T {delay inverter} 190 4520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 4540 0 0 {name=MINX
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 4510 0 1 {name=l4017 lab=EX}
+C {devices/lab_pin.sym} 540 4570 0 1 {name=l4018 lab=S}
+C {devices/lab_pin.sym} 500 4540 0 0 {name=l4019 lab=DX}
+C {devices/lab_pin.sym} 540 4540 0 1 {name=l4020 lab=S}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 4100 0 0 {name=MAPX
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 4070 0 1 {name=l4021 lab=BOOT}
+C {devices/lab_pin.sym} 960 4130 0 1 {name=l4022 lab=PGX}
+C {devices/lab_pin.sym} 920 4100 0 0 {name=l4023 lab=QX}
+C {devices/lab_pin.sym} 960 4100 0 1 {name=l4024 lab=BOOT}
+T {strong stage nand: off at once when q falls} 1030 4080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1360 4100 0 0 {name=MBPX
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 4070 0 1 {name=l4025 lab=BOOT}
+C {devices/lab_pin.sym} 1380 4130 0 1 {name=l4026 lab=PGX}
+C {devices/lab_pin.sym} 1340 4100 0 0 {name=l4027 lab=EX}
+C {devices/lab_pin.sym} 1380 4100 0 1 {name=l4028 lab=BOOT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 4320 0 0 {name=MANX
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 4290 0 1 {name=l4029 lab=PGX}
+C {devices/lab_pin.sym} 960 4350 0 1 {name=l4030 lab=NGX}
+C {devices/lab_pin.sym} 920 4320 0 0 {name=l4031 lab=QX}
+C {devices/lab_pin.sym} 960 4320 0 1 {name=l4032 lab=S}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 4320 0 0 {name=MBNX
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 4290 0 1 {name=l4033 lab=NGX}
+C {devices/lab_pin.sym} 1380 4350 0 1 {name=l4034 lab=S}
+C {devices/lab_pin.sym} 1340 4320 0 0 {name=l4035 lab=EX}
+C {devices/lab_pin.sym} 1380 4320 0 1 {name=l4036 lab=S}
+T {gentle turn-on, gn} 100 4700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 4800 0 0 {name=MWN
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 4770 0 1 {name=l4037 lab=BOOT}
+C {devices/lab_pin.sym} 120 4830 0 1 {name=l4038 lab=WN}
+C {devices/lab_pin.sym} 80 4800 0 0 {name=l4039 lab=AN}
+C {devices/lab_pin.sym} 120 4800 0 1 {name=l4040 lab=BOOT}
+T {weak pull-up switch} 190 4780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 4800 0 0 {name=RWN
+L=90
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 520 4770 0 1 {name=l4041 lab=GN}
+C {devices/lab_pin.sym} 520 4830 0 1 {name=l4042 lab=WN}
+C {devices/lab_pin.sym} 500 4800 0 0 {name=l4043 lab=S}
+T {100k, about 20 ua into the gate: the switch's miller plateau then charges lx and s at under 1 ma} 610 4780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 5020 0 0 {name=RDN
+L=360
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 100 4990 0 1 {name=l4044 lab=AN}
+C {devices/lab_pin.sym} 100 5050 0 1 {name=l4045 lab=DN}
+C {devices/lab_pin.sym} 80 5020 0 0 {name=l4046 lab=S}
+T {400k with cd, about 400 ns} 190 5000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 5020 0 0 {name=CDN model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 4990 0 1 {name=l4047 lab=DN}
+C {devices/lab_pin.sym} 520 5050 0 1 {name=l4048 lab=S}
+T {1.3 pf delay} 610 5000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 5240 0 0 {name=MIPN
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 5210 0 1 {name=l4049 lab=BOOT}
+C {devices/lab_pin.sym} 120 5270 0 1 {name=l4050 lab=EN}
+C {devices/lab_pin.sym} 80 5240 0 0 {name=l4051 lab=DN}
+C {devices/lab_pin.sym} 120 5240 0 1 {name=l4052 lab=BOOT}
+T {delay inverter} 190 5220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 5240 0 0 {name=MINN
+L=0.5
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 5210 0 1 {name=l4053 lab=EN}
+C {devices/lab_pin.sym} 540 5270 0 1 {name=l4054 lab=S}
+C {devices/lab_pin.sym} 500 5240 0 0 {name=l4055 lab=DN}
+C {devices/lab_pin.sym} 540 5240 0 1 {name=l4056 lab=S}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 4800 0 0 {name=MAPN
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 4770 0 1 {name=l4057 lab=BOOT}
+C {devices/lab_pin.sym} 960 4830 0 1 {name=l4058 lab=PGN}
+C {devices/lab_pin.sym} 920 4800 0 0 {name=l4059 lab=QN}
+C {devices/lab_pin.sym} 960 4800 0 1 {name=l4060 lab=BOOT}
+T {strong stage nand: off at once when q falls} 1030 4780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1360 4800 0 0 {name=MBPN
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 4770 0 1 {name=l4061 lab=BOOT}
+C {devices/lab_pin.sym} 1380 4830 0 1 {name=l4062 lab=PGN}
+C {devices/lab_pin.sym} 1340 4800 0 0 {name=l4063 lab=EN}
+C {devices/lab_pin.sym} 1380 4800 0 1 {name=l4064 lab=BOOT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 5020 0 0 {name=MANN
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 4990 0 1 {name=l4065 lab=PGN}
+C {devices/lab_pin.sym} 960 5050 0 1 {name=l4066 lab=NGN}
+C {devices/lab_pin.sym} 920 5020 0 0 {name=l4067 lab=QN}
+C {devices/lab_pin.sym} 960 5020 0 1 {name=l4068 lab=S}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1360 5020 0 0 {name=MBNN
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 4990 0 1 {name=l4069 lab=NGN}
+C {devices/lab_pin.sym} 1380 5050 0 1 {name=l4070 lab=S}
+C {devices/lab_pin.sym} 1340 5020 0 0 {name=l4071 lab=EN}
+C {devices/lab_pin.sym} 1380 5020 0 1 {name=l4072 lab=S}

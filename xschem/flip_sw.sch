@@ -13,8 +13,8 @@ C {devices/iopin.sym} -200 400 0 0 {name=p6 lab=VR}
 C {devices/iopin.sym} -200 460 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 100 0 0 {name=M1
 L=0.5
-W=1800
-nf=180
+W=3600
+nf=360
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -29,11 +29,11 @@ C {devices/lab_pin.sym} 120 70 0 1 {name=l1 lab=LX}
 C {devices/lab_pin.sym} 120 130 0 1 {name=l2 lab=S}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l3 lab=GX}
 C {devices/lab_pin.sym} 120 100 0 1 {name=l4 lab=S}
-T {sized at vr = 1.5 v: 3.4 ohm at vgs 1.43 v, 1.4 at 2.85 v} 190 80 0 0 0.2 0.2 {}
+T {3600 um: 0.8 ohm at vr = 3.0 v, typical, so both with straps stay under 1.65 ohm} 190 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 100 0 0 {name=M2
 L=0.5
-W=1800
-nf=180
+W=3600
+nf=360
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,57 +48,21 @@ C {devices/lab_pin.sym} 540 70 0 1 {name=l5 lab=PZN}
 C {devices/lab_pin.sym} 540 130 0 1 {name=l6 lab=S}
 C {devices/lab_pin.sym} 500 100 0 0 {name=l7 lab=GN}
 C {devices/lab_pin.sym} 540 100 0 1 {name=l8 lab=S}
-T {sized at vr = 1.5 v: 3.4 ohm at vgs 1.43 v, 1.4 at 2.85 v} 610 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/npn_05v5.sym} 940 100 0 0 {name=Q1
-model=npn_05v5_W1p00L2p00 m=129
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 960 70 0 1 {name=l9 lab=VR}
-C {devices/lab_pin.sym} 920 100 0 0 {name=l10 lab=S}
-C {devices/lab_pin.sym} 960 130 0 1 {name=l11 lab=LX}
-C {devices/lab_pin.sym} 960 100 0 1 {name=l12 lab=VSS}
-T {m1 drain over dnw, 258 um2 emitter} 1030 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/npn_05v5.sym} 100 320 0 0 {name=Q2
-model=npn_05v5_W1p00L2p00 m=129
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 120 290 0 1 {name=l13 lab=VR}
-C {devices/lab_pin.sym} 80 320 0 0 {name=l14 lab=S}
-C {devices/lab_pin.sym} 120 350 0 1 {name=l15 lab=PZN}
-C {devices/lab_pin.sym} 120 320 0 1 {name=l16 lab=VSS}
-T {m2 drain over dnw, 258 um2 emitter} 190 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 520 320 0 0 {name=D1
-model=model__parasitic__diode_pw2dn
-area=1
-perim=1220
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 520 350 0 1 {name=l17 lab=S}
-C {devices/lab_pin.sym} 520 290 0 1 {name=l18 lab=VR}
-T {sidewall only, q1 and q2 carry the floor. kit rs is about 1e-13 ohm at full area and stalls the solver} 610 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 940 320 0 0 {name=D2
-model=model__parasitic__diode_ps2dn
-area=9650
-perim=1290
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 940 350 0 1 {name=l19 lab=VSS}
-C {devices/lab_pin.sym} 940 290 0 1 {name=l20 lab=VR}
-T {dnw to substrate} 1030 300 0 0 0.2 0.2 {}
+T {3600 um: 0.8 ohm at vr = 3.0 v, typical, so both with straps stay under 1.65 ohm} 610 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 100 540 0 0 {name=D3
 model=diode_pw2nd_05v5
-area=1000
+area=1800
 perim=0
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 100 570 0 1 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 100 510 0 1 {name=l22 lab=LX}
-T {lx clamp to vss, 0.8 v at 33 ma, in guard ring} 190 520 0 0 0.2 0.2 {}
+T {lx clamp to vss, 0.8 v at 60 ma, in its own guard ring} 190 520 0 0 0.2 0.2 {}
 T {perimeter left out: with it, whole-ip runs stopped at lx = -0.100 v, a forward bias of fc x php of its sidewall; its 7 ff is nothing beside lx's 19 pf} 190 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 540 0 0 {name=M3
 L=0.5
-W=800
-nf=80
+W=1500
+nf=150
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -113,4 +77,4 @@ C {devices/lab_pin.sym} 540 510 0 1 {name=l25 lab=LX}
 C {devices/lab_pin.sym} 500 540 0 0 {name=l24 lab=LX}
 C {devices/lab_pin.sym} 540 570 0 1 {name=l23 lab=VR}
 C {devices/lab_pin.sym} 540 540 0 1 {name=l26 lab=VSS}
-T {lx clamp to vr, vr + 1.9 v at 33 ma slow. a channel, not a p+ junction, so no charge goes to the substrate} 610 520 0 0 0.2 0.2 {}
+T {lx clamp to vr, vr + 1.9 v at 60 ma slow. a channel, not a p+ junction, so no charge goes to the substrate} 610 520 0 0 0.2 0.2 {}

@@ -1,5 +1,8 @@
 flip_one: one flip of Cp through the inductor, flip_sw and flip_drv
 
+.include $ROOT/spice/flip_drv_wells.spice
+.include $ROOT/spice/flip_sw_wells.spice
+
 .param width=28
 .param polarity=1
 .param wx={(polarity*(width+3) + (1-polarity)*width)*1e-6}
@@ -42,7 +45,9 @@ cgx gx 0 0.3p
 cgn gn 0 0.3p
 
 xsw lx pzn gx gn s vrsw 0 flip_sw
-xdrv flipx flipn gx gn s vccdrv vdd 0 flip_drv
+xsw_wells lx pzn s vrsw 0 flip_sw_wells
+xdrv flipx flipn gx gn s vccdrv vdd 0 boot flip_drv
+xdrv_wells boot s 0 flip_drv_wells
 
 .ic v(pzp)={polarity*vcp} v(pzn)={(1-polarity)*vcp} v(lx)={polarity*vcp} v(vnvc)={vcp}
 

@@ -1,5 +1,8 @@
 flip_supply: the flip switch stays off while VDD or VCC is absent
 
+.include $ROOT/spice/flip_drv_wells.spice
+.include $ROOT/spice/flip_sw_wells.spice
+
 .param vddon=1
 .param vccon=1
 .param vccramp=1
@@ -33,7 +36,9 @@ cgx gx 0 0.3p
 cgn gn 0 0.3p
 
 xsw lx pzn gx gn s vr 0 flip_sw
-xdrv flipx flipn gx gn s vcc vdd 0 flip_drv
+xsw_wells lx pzn s vr 0 flip_sw_wells
+xdrv flipx flipn gx gn s vcc vdd 0 boot flip_drv
+xdrv_wells boot s 0 flip_drv_wells
 
 .ic v(pzp)={vcp} v(pzn)=0 v(lx)={vcp} v(vnvc)={vcp}
 .option method=gear abstol=1e-13

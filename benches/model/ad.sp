@@ -1,5 +1,7 @@
 active diode from the crest of one conduction interval to past its end
 
+.include $ROOT/spice/ad_pass_wells.spice
+
 .param vrail={vdd}
 .param voc=1.0
 .param stop=3.2m
@@ -20,7 +22,8 @@ cpzp pzp 0 10p
 cpzn pzn 0 10p
 
 xnvc pzp pzn vnvc 0 nvc
-xpass vnvc vr gate 0 ad_pass
+xpass vnvc vr gate 0 body ad_pass
+xpass_wells vnvc vr body 0 ad_pass_wells
 xcomp vnvc vr gate on ibad vcc 0 ad_comp
 xbias vcc 0 ibad ibzc bias
 xls on ad_on_n vdd 0 ls_down

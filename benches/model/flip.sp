@@ -1,5 +1,9 @@
 one PZP-high flip of Cp through the inductor, flip_sw and flip_drv
 
+.include $ROOT/spice/ad_pass_wells.spice
+.include $ROOT/spice/flip_drv_wells.spice
+.include $ROOT/spice/flip_sw_wells.spice
+
 .param vrail={vdd}
 .param width=40
 .param stop=38
@@ -30,13 +34,16 @@ xbufen en_logic 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 * transducer and the ip's blocks as the top level connects them
 cp pzp pzn 100n
 xnvc pzp pzn vnvc 0 nvc
-xpass vnvc vr gate 0 ad_pass
+xpass vnvc vr gate 0 body ad_pass
+xpass_wells vnvc vr body 0 ad_pass_wells
 xcomp vnvc vr gate on ibad vcc 0 ad_comp
 xbias vcc 0 ibad ibzc bias
 xzc lx pzn en flip sign ibzc vcc vdd 0 zc_comp
 xsignload sign 0 0 vdd vdd sign_logic sky130_fd_sc_hd__buf_2
-xdrv flipx flipn gx gn s vcc vdd 0 flip_drv
+xdrv flipx flipn gx gn s vcc vdd 0 boot flip_drv
+xdrv_wells boot s 0 flip_drv_wells
 xsw lx pzn gx gn s vr 0 flip_sw
+xsw_wells lx pzn s vr 0 flip_sw_wells
 
 * wire loads as in the top level
 cgate gate 0 50f

@@ -1,5 +1,7 @@
 nvc drop at a steady transducer current into the active diode and the rail
 
+.include $ROOT/spice/ad_pass_wells.spice
+
 .param vrail={vdd}
 .param current=126u
 
@@ -15,7 +17,8 @@ cpzp pzp 0 10p
 cpzn pzn 0 10p
 
 xnvc pzp pzn vnvc 0 nvc
-xpass vnvc vr gate 0 ad_pass
+xpass vnvc vr gate 0 body ad_pass
+xpass_wells vnvc vr body 0 ad_pass_wells
 xcomp vnvc vr gate on ibad vcc 0 ad_comp
 xbias vcc 0 ibad ibzc bias
 

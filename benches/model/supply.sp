@@ -1,5 +1,9 @@
 control current drawn from the rail between flips, switch off
 
+.include $ROOT/spice/ad_pass_wells.spice
+.include $ROOT/spice/flip_drv_wells.spice
+.include $ROOT/spice/flip_sw_wells.spice
+
 .param vrail={vdd}
 .param share=0.5
 
@@ -20,11 +24,14 @@ cwind pzp lx 10p
 
 * the ip's blocks as the top level connects them
 xnvc pzp pzn vnvc 0 nvc
-xpass vnvc vr gate 0 ad_pass
+xpass vnvc vr gate 0 body ad_pass
+xpass_wells vnvc vr body 0 ad_pass_wells
 xcomp vnvc vr gate on ibad vcc 0 ad_comp
 xbias vcc 0 ibad ibzc bias
-xdrv flipx flipn gx gn s vcc vdd 0 flip_drv
+xdrv flipx flipn gx gn s vcc vdd 0 boot flip_drv
+xdrv_wells boot s 0 flip_drv_wells
 xsw lx pzn gx gn s vr 0 flip_sw
+xsw_wells lx pzn s vr 0 flip_sw_wells
 xzc lx pzn en flip sign ibzc vcc vdd 0 zc_comp
 xlson on ad_on_n vdd 0 ls_down
 xlspzp pzp pzp_low vdd 0 ls_down
