@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from enkflip import blockparams, model, rig
-from enkflip.runs import PASS_CURRENT, whole_cycles
+from enkflip.runs import whole_cycles
 
 RUN_LENGTH = 64
 
@@ -42,7 +42,7 @@ def main():
 
     # the transistors at the model's optimum, for the agreement at the typical corner
     if corner.name == "typical":
-        transistor = whole_cycles(corner, optimum, corner.vdd, "cycles", PASS_CURRENT)
+        transistor = whole_cycles(corner, optimum, corner.vdd, "cycles", rig.pass_probe(corner.netlist))
         rig.printed("transistor_net_power_ratio", transistor["net_power_ratio"])
         rig.printed("agreement_pct", model.difference_pct(net, transistor["net_power_ratio"]))
         rig.printed("solver_retries", transistor["retries"])

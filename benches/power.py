@@ -4,13 +4,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from enkflip import rig
-from enkflip.runs import PASS_CURRENT, calibrate, whole_cycles
+from enkflip.runs import calibrate, whole_cycles
 
 
 def main():
     corner = rig.Corner()
     code, trims = calibrate(corner, corner.vdd, "trim")
-    figures = whole_cycles(corner, code, corner.vdd, "cycles", PASS_CURRENT)
+    figures = whole_cycles(corner, code, corner.vdd, "cycles", rig.pass_probe(corner.netlist))
     for name in ("net_power_ratio", "reverse_charge_pct", "control_ua", "ad_pulses", "logic_power_uw", "charge_lost_pct",
                  "sshi_run_ratio", "conduction_drop_mv", "after_flip_share", "source_share_pct", "flip_delay_us",
                  "pz_min_v", "vr_flip_peak_ma"):

@@ -34,6 +34,33 @@ def link_logic(folder):
     return link.name
 
 
+def pass_probe(netlist):
+    """The probe of the pass device's channel current, named as the netlist names it.
+
+    Extraction renames devices, so the pass is found as the device of the
+    ad_pass subcircuit whose gate is GATE and whose channel joins VNVC and VR.
+    """
+    text = Path(netlist).read_text() if Path(netlist).is_file() else None
+    if text is None:
+        raise MeasurementError(f"{netlist}: no such netlist")
+    inside, found = False, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "ad_pass"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xXmM" and len(words) > 5:
+            drain, gate, source = (word.upper() for word in words[1:4])
+            if gate == "GATE" and {drain, source} == {"VNVC", "VR"} and "pfet" in words[5]:
+                found.append(words[0].lower())
+    if len(found) != 1:
+        raise MeasurementError(f"{netlist}: {len(found)} pass devices in ad_pass, where one was expected")
+    return f"@m.xdut.xpass.{found[0]}.msky130_fd_pr__pfet_g5v0d10v5[id]"
+
+
 def code_bits(code):
     if not 0 <= code <= 63:
         raise MeasurementError(f"code {code} is not 6 bits")

@@ -7,19 +7,20 @@ from .solver import SETTINGS
 from .waveform import integral, read_table
 
 CONDUCTION_END = 30e-6
-# channel current of the pass device, read as its magnitude
-PASS_CURRENT = "@m.xdut.xpass.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]"
 # ON falls once VNVC has sunk to within about 1 mV of VR, which the reversed
 # source current takes 150 to 200 us after the current zero to bring about
 FLIP_RUN = 300e-6
 DROP = 0.010
 
 
-def simulate(corner, title, parameters, initial, control, name):
+def simulate(corner, title, parameters, initial, control, name, transducer=None):
     """Run a whole-IP deck, trying the next solver settings only where the timestep collapsed."""
     for attempt, options in enumerate(SETTINGS):
         try:
-            return run(rig.deck(corner, title, parameters, initial, control, options), corner.folder, name), attempt
+            text = rig.deck(corner, title, parameters, initial, control, options)
+            if transducer:
+                text = with_transducer(text, transducer)
+            return run(text, corner.folder, name), attempt
         except MeasurementError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(SETTINGS) - 1:
                 raise
@@ -124,8 +125,16 @@ def whole_cycles(corner, code, vrail, name, pass_current, eta=0.65):
     if not 0.8 * rail_charge < forward < 1.2 * rail_charge:
         raise MeasurementError(f"{name}: the pass carried {forward:.3g} C forward against {rail_charge:.3g} C into the rail")
 
+    # the flip's first edge kicks the floating transducer's common mode; each
+    # flip window runs to 5 us after both devices are off, past the diode tail
+    flips = [(begin, off + 5e-6) for begin, off in zip(starts, offs) if start <= begin <= stop]
+    if not flips:
+        raise MeasurementError(f"{name}: no flip in the measured cycle")
+
     return {
         "net_power_ratio": net / available,
+        "pz_min_v": measure.least(time, [table["v(pzp)"], table["v(pzn)"]], start, stop),
+        "vr_flip_peak_ma": 1e3 * measure.peak_in_windows(time, delivered, flips),
         "reverse_charge_pct": measure.reverse_charge_pct(time, pass_signed, start, stop),
         "control_ua": measure.mean(time, control_current, start, stop) * 1e6,
         "ad_pulses": measure.worst_count(counts),
@@ -191,30 +200,90 @@ def charge_lost(table, inside):
                                                           rig.CP, begin, end, scale) for begin, end in inside])
 
 
-def restart(corner, vrail, name, cycles=4):
+# transducer parameters of the bench circuit, which gives each a default
+TRANSDUCER = ("cp", "freq", "lind")
+BENCH_CIRCUIT = "ip_bench.cir"
+
+
+def check_transducer(transducer):
+    unknown = sorted(set(transducer) - set(TRANSDUCER))
+    if unknown:
+        raise MeasurementError(f"unknown transducer parameters: {', '.join(unknown)}")
+    for name, value in transducer.items():
+        if not value > 0:
+            raise MeasurementError(f"transducer parameter {name} must be positive, not {value}")
+    return transducer
+
+
+def with_transducer(text, transducer):
+    """A whole-IP deck with the transducer's parameters set after the bench circuit's own defaults.
+
+    ngspice keeps the last value given to a parameter, so the line must
+    follow the circuit's include.
+    """
+    check_transducer(transducer)
+    lines = text.split("\n")
+    places = [index for index, line in enumerate(lines) if line.startswith(".include") and line.endswith(BENCH_CIRCUIT)]
+    if len(places) != 1:
+        raise MeasurementError(f"the deck includes {BENCH_CIRCUIT} {len(places)} times, not once")
+    line = ".param " + " ".join(f"{name}={value:.9g}" for name, value in transducer.items())
+    return "\n".join(lines[:places[0] + 1] + [line] + lines[places[0] + 1:])
+
+
+def restart(corner, vrail, name, cycles=4, voc=1.0, transducer=None):
     """The whole IP from reset with Cp discharged.
 
     Gives the vibration cycles until the active diode first conducts, the
-    half cycles after that in which it did not conduct, and the code at the end.
+    flips before it, the least interval between two flips over the vibration
+    period, the half cycles after the first conduction in which it did not
+    conduct, and the code at the end.
     """
-    parameters = {"voc": 1.0, "phase": 0.0, "vrail": vrail, "rhold": 0.5, "logic_on": 1, "cr": 1e-6, "flip_on": 1,
+    transducer = check_transducer(transducer or {})
+    period = 1.0 / transducer.get("freq", rig.FREQUENCY)
+    parameters = {"voc": voc, "phase": 0.0, "vrail": vrail, "rhold": 0.5, "logic_on": 1, "cr": 1e-6, "flip_on": 1,
                   "code_load_on": 0, **rig.code_bits(0)}
     table_name = f"{name}.txt"
     vectors = ("v(rail) v(vdd) v(xdut.on) v(xdut.flip_a) "
                "v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)")
-    control = [f"save {vectors}", f"tran 20n {cycles * PERIOD} 0 2u", f"wrdata {table_name} {vectors}"]
-    log, retries = simulate(corner, "restart from reset", parameters, {"pzp": 0.0, "pzn": 0.0}, control, name)
+    control = [f"save {vectors}", f"tran 20n {cycles * period} 0 2u", f"wrdata {table_name} {vectors}"]
+    log, retries = simulate(corner, "restart from reset", parameters, {"pzp": 0.0, "pzn": 0.0}, control, name,
+                            transducer)
     table = read_table(corner.folder / table_name)
     conducts = measure.rising_edges(table.time, table["v(xdut.on)"], 0.3 * vrail, 0.7 * vrail)
-    if not conducts:
-        raise MeasurementError(f"{name}: no conduction within {cycles} cycles")
     flips = measure.rising_edges(table.time, table["v(xdut.flip_a)"], 0.3 * corner.vlogic, 0.7 * corner.vlogic)
-    return {"cycles": conducts[0] / PERIOD, "flips": sum(flip < conducts[0] for flip in flips),
-            "missed": missed_half_cycles(conducts, table.time[-1]), "code_end": rig.read_code(table, table.time[-1]),
-            "reversals": reversals(log), "retries": retries}
+    least = least_interval(flips, period) if len(flips) > 1 else None
+    if not conducts:
+        spacing = f", the least {least:.3f} periods apart" if least is not None else ""
+        raise MeasurementError(f"{name}: no conduction within {cycles} cycles, after {len(flips)} flips{spacing}")
+    return {"cycles": conducts[0] / period, "flips": sum(flip < conducts[0] for flip in flips),
+            "least_interval": least_interval(flips, period),
+            "missed": missed_half_cycles(conducts, table.time[-1], period),
+            "code_end": rig.read_code(table, table.time[-1]), "reversals": reversals(log), "retries": retries}
 
 
-def missed_half_cycles(conducts, stop):
+def restart_misses(figures, max_cycles=None, min_interval=None):
+    """What a restart run missed: conduction later than max_cycles, or two flips closer than min_interval periods."""
+    missed = []
+    if max_cycles is not None and not figures["cycles"] <= max_cycles:
+        missed.append(f"conduction after {figures['cycles']:.3g} cycles, later than {max_cycles:g}")
+    if min_interval is not None and not figures["least_interval"] >= min_interval:
+        missed.append(f"two flips {figures['least_interval']:.3g} periods apart, closer than {min_interval:g}")
+    return missed
+
+
+def least_interval(flips, period):
+    """The shortest time between two successive flip starts, over the vibration period."""
+    if len(flips) < 2:
+        raise MeasurementError(f"{len(flips)} flips hold no interval")
+    if not period > 0:
+        raise MeasurementError(f"the vibration period must be positive, not {period}")
+    gaps = np.diff(np.asarray(flips, dtype=float))
+    if not np.all(np.isfinite(gaps)) or np.any(gaps <= 0):
+        raise MeasurementError("flip times must be finite and rising")
+    return float(gaps.min()) / period
+
+
+def missed_half_cycles(conducts, stop, period=PERIOD):
     """Half cycles after the first conduction that hold no conduction start.
 
     The half cycles are centred on the first conduction start, and only
@@ -222,7 +291,7 @@ def missed_half_cycles(conducts, stop):
     """
     if not conducts:
         raise MeasurementError("no conduction to count from")
-    half = PERIOD / 2
+    half = period / 2
     begin = conducts[0] - half / 2
     whole = int((stop - begin) // half)
     return sum(not any(begin + k * half <= edge < begin + (k + 1) * half for edge in conducts) for k in range(whole))

@@ -48,3 +48,43 @@ def test_printed_refuses_nan(capsys):
     assert capsys.readouterr().out == "figure = 1.25\n"
     with pytest.raises(MeasurementError):
         rig.printed("figure", float("nan"))
+
+
+SCHEMATIC_PASS = """.subckt nvc PZP PZN VNVC VSS
+XM1 PZP PZN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=60 nf=6
+.ends
+.subckt ad_pass VNVC VR GATE VSS BODY
+XMP1 VR GATE VNVC BODY sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=300 nf=30
+XMB1 BODY VR VNVC BODY sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1
+XMB2 BODY VNVC VR BODY sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1
+.ends
+"""
+
+EXTRACTED_PASS = """.subckt ad_pass VNVC VR GATE VSS BODY
+X0 BODY VR VNVC BODY sky130_fd_pr__pfet_g5v0d10v5 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
+X1 VNVC GATE VR BODY sky130_fd_pr__pfet_g5v0d10v5 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5 m=30
+C0 VNVC GATE 13.6f
+.ends
+"""
+
+
+def test_pass_probe_follows_the_netlist(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC_PASS)
+    assert rig.pass_probe(schematic) == "@m.xdut.xpass.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]"
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(EXTRACTED_PASS)
+    assert rig.pass_probe(extracted) == "@m.xdut.xpass.x1.msky130_fd_pr__pfet_g5v0d10v5[id]"
+
+
+def test_pass_probe_fails_without_one_pass(tmp_path):
+    with pytest.raises(MeasurementError):
+        rig.pass_probe(tmp_path / "missing.spice")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(SCHEMATIC_PASS.replace("XMP1 VR GATE", "XMP1 VR ON"))
+    with pytest.raises(MeasurementError):
+        rig.pass_probe(garbled)
+    twice = tmp_path / "twice.spice"
+    twice.write_text(EXTRACTED_PASS.replace("C0 VNVC", "X2 VR GATE VNVC BODY sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5\nC0 VNVC"))
+    with pytest.raises(MeasurementError):
+        rig.pass_probe(twice)

@@ -1,5 +1,7 @@
 active diode over the end of one conduction interval
 
+.include $ROOT/spice/ad_pass_wells.spice
+
 * rail held at vdd on 10 uF, control supply tied to it through an ammeter
 vrail rail 0 {vdd}
 rrail rail vr 1
@@ -12,21 +14,22 @@ xbias vcc 0 ibad ibzc bias
 xcomp vnvcc vrc gate on ibad vcc 0 ad_comp
 vcompn vnvc vnvcc 0
 vcompr vr vrc 0
-xpass vnvc vrp gate 0 ad_pass
+xpass vnvc vrp gate 0 body ad_pass
+xpass_wells vnvc vrp body 0 ad_pass_wells
 vpass vrp vr 0
-xls on ad_on vdd 0 ls_down
+
+* next stage on ON: the input of a thick-oxide inverter on the logic rail, as in ls_down
+xlsp ad_on on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlsn ad_on on 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * zc_comp stand-in on ibzc
 xzcload ibzc ibzc 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=1 m=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* wire estimates
-cgate gate 0 0.2p
-con on 0 20f
-
-* transducer behind the nvc: 62.8 uA peak at 100 Hz from its crest, into 100 nF
-ip 0 vnvc sin(0 62.8u 100 0 0 90)
-cp vnvc 0 100n
-.ic v(vnvc)={vdd-0.03}
+* transducer behind the nvc: 62.8 uA peak at 100 Hz from its crest, Cp across it
+xnvc pzp pzn vnvc 0 nvc
+itr pzn pzp sin(0 62.8u 100 0 0 90)
+cp pzp pzn 100n
+.ic v(pzp)={vdd-0.03} v(pzn)=0 v(vnvc)={vdd-0.03}
 
 .option method=gear
 
