@@ -76,6 +76,7 @@ RECORDS = [
     Record("restart_fast_1v5", "restart", "fast", at="vdd=1.5"),
     Record("restart_fast_4v0", "restart", "fast", at="vdd=4.0"),
     Record("restart_long_slow_4v0", "restart_long", "slow", at="vdd=4.0"),
+    Record("restart_weak_fast", "restart_weak", "fast"),
     Record("coldstart_margin_slow", "coldstart_margin", "slow"),
     Record("zc_sign_slow", "zc_sign", "slow", samples=20),
     Record("zc_sign_fast", "zc_sign", "fast", samples=20),
@@ -87,6 +88,10 @@ PURPOSES = [
                 "are recorded here, with missed_half_cycles and code_end from the same run."),
     ("restart_long", "The same start runs for 8 vibration cycles at VR = 4.0 V and the slow corner, while the code "
                      "calibrates from 24. Conduction must resume in every half cycle, so missed_half_cycles must be 0."),
+    ("restart_weak", "The same start at the fast corner with a transducer of Cp = 150 nF, whose flip half period of "
+                     "38.5 us lies far above the reset code, and a weak excitation, Voc = 0.7 V. It passes when the "
+                     "active diode conducts within 5 vibration cycles and no two flips lie closer than a quarter of "
+                     "the vibration period; the bench fails otherwise."),
     ("coldstart_margin", "The cold start of the cold_start row (slow corner, Cr = 1 uF, limit 60 ms) is repeated at "
                          "Voc = 1.9 V, 0.1 V below the row's 2.0 V, to show its margin."),
     ("zc_sign", "The sign decision of zc_comp at the whole-IP solver settings runs over 20 mismatch samples at the slow "

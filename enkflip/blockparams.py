@@ -47,6 +47,8 @@ def deck_text(template, header, netlist, parameters, options=None):
         if found != 1:
             raise MeasurementError(f"the deck holds {found} .option lines where one is replaced")
         body = OPTION.sub(lambda match: f".option {options}", body)
+    # the decks include the well subcircuits from the project as signoff's own decks do
+    body = body.replace("$ROOT", str(DECKS.parents[1]))
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 

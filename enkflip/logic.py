@@ -11,7 +11,7 @@ NOMINAL = ROOT / "tests" / "cases" / "model_nominal.txt"
 CHECKS = ("start", "order_pzp_high", "order_pzn_high", "step_widen_pzp_high", "step_widen_pzn_high",
           "step_narrow_pzp_high", "step_narrow_pzn_high", "saturate_47", "saturate_16", "code", "load_between",
           "load_during", "restart_middle", "restart_timeout", "restart_chain", "restart_shortened",
-          "restart_ringback", "restart_disarm", "enable")
+          "restart_ringback", "restart_ringback_late", "restart_no_progress", "restart_disarm", "enable")
 
 FAILURE = re.compile(r"^FAIL ([a-z0-9_]+) at (\d+\.\d) us: (.+)$")
 EVENTS = re.compile(r"^events_([a-z0-9_]+) = (\S+)$")

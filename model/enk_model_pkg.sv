@@ -18,6 +18,7 @@ package enk_model_pkg;
     real ad_threshold_v;
     real ad_off_delay_us;
     real pzp_trip_v;
+    real pzp_kick_ohm;
     real zc_delay_ns;
     real zc_offset_v;
     bit  zc_sign_positive;
@@ -103,6 +104,10 @@ package enk_model_pkg;
     params.control_ua       = required("control_ua");
     params.idle_leak_na     = required("idle_leak_na");
 
+    // whole-IP figure: the lift of PZP per ampere of clamp current, read from
+    // a restart at the fast corner with Cp = 150 nF and Voc = 0.8 V
+    params.pzp_kick_ohm = constant("pzp_kick_ohm", 150.0);
+
     // ranges
     positive("vr_v", params.vr_v);
     positive("voc_v", params.voc_v);
@@ -115,6 +120,7 @@ package enk_model_pkg;
     not_negative("zc_delay_ns", params.zc_delay_ns);
     not_negative("control_ua", params.control_ua);
     not_negative("idle_leak_na", params.idle_leak_na);
+    not_negative("pzp_kick_ohm", params.pzp_kick_ohm);
     return params;
   endfunction
 

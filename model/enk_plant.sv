@@ -122,6 +122,17 @@ module enk_plant
     endcase
   endfunction
 
+  // PZP as ls_down sees it. Once both devices are open the clamps carry the
+  // residual current, whose return path moves the transducer's common mode,
+  // so PZP is lifted (or pushed down) by the clamp current through
+  // pzp_kick_ohm. A flip that leaves Cp just short of the trip can thus cross
+  // it and fall back a few microseconds later.
+  function automatic real pzp_voltage();
+    real kick;
+    kick = path == CLAMP ? -params.pzp_kick_ohm * inductor_current : 0.0;
+    return (cp_voltage > 0.0 ? cp_voltage : 0.0) + kick;
+  endfunction
+
   // rectifier over the step just taken: the excess charge goes into VR, and the
   // source zero that ends this conduction sets when ON falls
   task automatic rectify(real span);
@@ -317,7 +328,7 @@ module enk_plant
     source_current = source_at(time_s);
 
     ad_on_n <= !on;
-    pzp_low <= (cp_voltage > 0.0 ? cp_voltage : 0.0) < params.pzp_trip_v;
+    pzp_low <= pzp_voltage() < params.pzp_trip_v;
     sign <= sign_state;
   end
 

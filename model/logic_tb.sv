@@ -18,16 +18,20 @@ module logic_tb;
   localparam int LOAD_CLOCKS = 4;
   localparam real VOC_LOW = 0.3;
   localparam real VOC_HIGH = 2.0;
-  localparam int SHORT_LEVEL = 1000;
+  localparam int SHORT_LEVEL = 1350;
+  localparam int RINGBACK_DELAY = 5;
+  localparam int RINGBACK_LEVEL = 1000;
+  localparam int STALLED_FLIPS = 4;
   localparam int DEPTH = 8;
   localparam int BETWEEN_CODES[5] = '{15, 47, 48, 16, 31};
   localparam int DURING_CODES[4] = '{15, 16, 47, 48};
 
-  localparam string CHECKS[19] = '{"start", "order_pzp_high", "order_pzn_high", "step_widen_pzp_high",
+  localparam string CHECKS[21] = '{"start", "order_pzp_high", "order_pzn_high", "step_widen_pzp_high",
                                    "step_widen_pzn_high", "step_narrow_pzp_high", "step_narrow_pzn_high",
                                    "saturate_47", "saturate_16", "code", "load_between", "load_during",
                                    "restart_middle", "restart_timeout", "restart_chain", "restart_shortened",
-                                   "restart_ringback", "restart_disarm", "enable"};
+                                   "restart_ringback", "restart_ringback_late", "restart_no_progress",
+                                   "restart_disarm", "enable"};
 
   enk_params_t params;
   real         voc_nominal;
@@ -128,10 +132,13 @@ module logic_tb;
   logic returned = 1'b0;
 
   // pzp_low levels as flip_cal should measure them. An edge counts as a
-  // flip's when the flip is still on once the edge is through the
-  // synchroniser. A level that a timeout restart cut, or that one flip both
-  // opened and closed as Cp rang back past the trip, is no measurement. The
-  // timeout counts from the last edge or timeout restart.
+  // flip's when it is through the synchroniser before the flip's lockout
+  // ends. A level that a timeout restart cut, that one flip both opened and
+  // closed as PZP rang back past the trip, or that is under a quarter of the
+  // other level while a chain runs, is no measurement. A level from one flip
+  // to the next stands for both levels. A restart flip that makes no edge in
+  // its lockout clears both levels. The timeout counts from the last edge,
+  // the last timeout restart or the end of such a lockout.
   logic toggled = 1'b0;
   logic toggle_by_flip = 1'b0;
   int   toggle_flip = 0;
@@ -142,6 +149,9 @@ module logic_tb;
   logic valid_high = 1'b0, valid_low = 1'b0;
   int   shortened_cycle = -1;
   logic ringback = 1'b0;
+  logic ringback_late = 1'b0;
+  logic moved = 1'b0;
+  logic stalled = 1'b0;
 
   // restart
   logic  armed = 1'b0;
@@ -175,9 +185,19 @@ module logic_tb;
     return pzp_high ? "pzp_high" : "pzn_high";
   endfunction
 
+  function automatic string restart_check(string kind);
+    if (stalled)
+      return "restart_no_progress";
+    if (ringback_late)
+      return "restart_ringback_late";
+    if (ringback)
+      return "restart_ringback";
+    return kind;
+  endfunction
+
   always @(posedge clk) if (rst_n) begin
-    logic on_now, active, due, timeout_due, chain_due, middle_due, predicted, widen, loaded;
-    int   since_flip, same_level, offset, previous, expected, old_half;
+    logic on_now, active, due, timeout_due, chain_due, middle_due, predicted, widen, loaded, by_flip, plausible;
+    int   since_flip, same_level, offset, previous, expected, old_half, length, other;
     string kind;
 
     cycle++;
@@ -226,19 +246,33 @@ module logic_tb;
     // pzp_low edge, two clocks back
     if (low_at[back(2)] != low_at[back(3)]) begin
       old_half = valid_high && valid_low ? period_now() / 2 : -1;
-      if (toggle_by_flip && devices_at[back(0)] && toggle_flip == flips)
-        ringback = 1'b1;
-      else if (toggled && devices_at[back(0)] == toggle_by_flip && !timeout_inside) begin
-        if (low_at[back(3)]) begin
-          length_low = cycle - 2 - last_toggle;
+      by_flip = devices_at[back(0)] || cycle - flip_cycle < LOCKOUT;
+      if (by_flip)
+        moved = 1'b1;
+      if (toggle_by_flip && by_flip && toggle_flip == flips) begin
+        if (devices_at[back(0)])
+          ringback = 1'b1;
+        else
+          ringback_late = 1'b1;
+      end else if (toggled && by_flip == toggle_by_flip && !timeout_inside) begin
+        length = cycle - 2 - last_toggle;
+        other = low_at[back(3)] ? length_high : length_low;
+        plausible = !chained || !(low_at[back(3)] ? valid_high : valid_low) || length >= other / 4;
+        if (plausible && by_flip) begin
+          length_low = length;
+          length_high = length;
           valid_low = 1'b1;
-        end else begin
-          length_high = cycle - 2 - last_toggle;
+          valid_high = 1'b1;
+        end else if (plausible && low_at[back(3)]) begin
+          length_low = length;
+          valid_low = 1'b1;
+        end else if (plausible) begin
+          length_high = length;
           valid_high = 1'b1;
         end
       end
       toggled = 1'b1;
-      toggle_by_flip = devices_at[back(0)];
+      toggle_by_flip = by_flip;
       toggle_flip = flips;
       last_toggle = cycle - 2;
       timeout_inside = 1'b0;
@@ -247,6 +281,16 @@ module logic_tb;
       if (chained && valid_high && valid_low && since_flip >= period_now() / 2
           && !(old_half >= 0 && since_flip >= old_half))
         shortened_cycle = cycle;
+    end
+
+    // a restart flip with no edge in its lockout
+    if (flip_restart && !moved && cycle == flip_cycle + LOCKOUT - 1) begin
+      valid_high = 1'b0;
+      valid_low = 1'b0;
+      toggled = 1'b0;
+      quiet_since = cycle + 1;
+      chained = 1'b0;
+      stalled = 1'b1;
     end
 
     // restart due, in the terms of the levels above
@@ -273,7 +317,7 @@ module logic_tb;
       restart_missed = 1'b0;
     else if (restart_due < 0 && !restart_missed) begin
       restart_due = cycle;
-      restart_kind = ringback ? "restart_ringback" : kind;
+      restart_kind = restart_check(kind);
     end
 
     // flip start
@@ -302,20 +346,24 @@ module logic_tb;
       else if (restart_due >= 0)
         count(restart_kind);
       else if (!restart_missed)
-        fail(ringback ? "restart_ringback" : chained ? "restart_chain" : "restart_middle",
+        fail(restart_check(chained ? "restart_chain" : "restart_middle"),
              $sformatf("restart flip with none due, %0d clocks after the last flip and %0d after the last edge",
                        since_flip, cycle - quiet_since));
       restart_due = -1;
       restart_missed = 1'b0;
       ringback = 1'b0;
+      ringback_late = 1'b0;
+      stalled = 1'b0;
+      moved = 1'b0;
 
+      // a flip fired with no prediction starts no chain
       if (flip_restart) begin
         restarted = 1'b1;
         if (cycle - quiet_since >= TIMEOUT) begin
           quiet_since = cycle;
           timeout_inside = 1'b1;
         end
-        chained = armed;
+        chained = armed && predicted;
       end
       flip_cycle = cycle;
     end
@@ -515,6 +563,24 @@ module logic_tb;
     await_on(1'b1, 6 * TIMEOUT, came);
     await_conduction_flip(8, came);
 
+    // Cp rings back past the trip just after a chained flip's window, and
+    // the transducer's own edge follows a short level later
+    drop_voc(came);
+    await_flip(3 * TIMEOUT, came);
+    await_flip(3 * TIMEOUT, came);
+    while (flipx || flipn)
+      clocks(1);
+    clocks(RINGBACK_DELAY);
+    low_value = !pzp_low;
+    low_forced = 1'b1;
+    clocks(RINGBACK_LEVEL);
+    low_forced = 1'b0;
+    await_flip(3 * TIMEOUT, came);
+    await_flip(3 * TIMEOUT, came);
+    params.voc_v = voc_nominal;
+    await_conduction_flip(8, came);
+    await_conduction_flip(4, came);
+
     // Voc lowered: conduction stops and the restarts chain until Voc is back
     drop_voc(came);
     repeat (4)
@@ -536,6 +602,22 @@ module logic_tb;
     clocks(2 * LOCKOUT);
     load_between(31);
     await_flip(3 * TIMEOUT, came);
+    params.voc_v = voc_nominal;
+    await_conduction_flip(8, came);
+    await_conduction_flip(4, came);
+
+    // a chain whose flips never move pzp_low across its trip
+    drop_voc(came);
+    await_flip(3 * TIMEOUT, came);
+    clocks(2 * LOCKOUT);
+    low_value = pzp_low;
+    low_forced = 1'b1;
+    repeat (STALLED_FLIPS)
+      await_flip(3 * TIMEOUT, came);
+    while (in_flip)
+      clocks(1);
+    clocks(2 * LOCKOUT);
+    low_forced = 1'b0;
     params.voc_v = voc_nominal;
     await_conduction_flip(8, came);
     await_conduction_flip(4, came);

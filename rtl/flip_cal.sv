@@ -147,6 +147,8 @@ module flip_cal #(
   logic        edge_seen;
   logic        opened_by_flip;
   logic        flip_edge;
+  logic        restart_flip;
+  logic        chained;
   logic [13:0] since_edge;
   logic [13:0] since_flip;
   logic [14:0] since_conduction;
@@ -155,7 +157,24 @@ module flip_cal #(
 
   // edges count once the synchroniser holds real data after reset
   wire edge_now  = low != low_last && warm == 2'd3;
-  wire edge_flip = busy && step <= {1'b0, width} + 7'd3;
+
+  // After an early switch-off the clamp current moves PZP for a few
+  // microseconds once both devices are open, so PZP can cross the trip and
+  // fall back after the sequence ends. Every edge up to the end of the
+  // lockout therefore belongs to the flip.
+  wire edge_flip = busy;
+
+  // While a chain runs, each level lies between two flips and lasts about half
+  // a period, so one under a quarter of the other is refused. From reset, or
+  // once lengths are fresh, the swing need not be centred on the trip and
+  // the two levels may differ that much.
+  wire [13:0] other_length = low_last ? length_high : length_low;
+  wire        other_valid  = low_last ? valid_high : valid_low;
+  wire        plausible    = !chained || !other_valid || since_edge >= other_length >> 2;
+
+  // a restart flip that never moved pzp_low across its trip leaves stale lengths
+  wire lockout_end = busy && step + 7'd1 == 7'(LOCKOUT);
+  wire stalled     = lockout_end && restart_flip && !flip_edge && !edge_now;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -164,6 +183,7 @@ module flip_cal #(
       edge_seen      <= 1'b0;
       opened_by_flip <= 1'b0;
       flip_edge      <= 1'b0;
+      restart_flip   <= 1'b0;
       since_edge     <= '0;
       length_high    <= '0;
       length_low     <= '0;
@@ -171,17 +191,28 @@ module flip_cal #(
       valid_low      <= 1'b0;
     end else begin
       low_last <= low;
-      if (start)
-        flip_edge <= 1'b0;
+      if (start) begin
+        flip_edge    <= 1'b0;
+        restart_flip <= restart_fire && !conduction_end;
+      end
       if (warm != 2'd3)
         warm <= warm + 2'd1;
       if (edge_now) begin
         // an interval cut short by a restart flip would halve the estimate,
         // so only intervals opened and closed by the same kind of edge count;
-        // at a long code Cp rings back across the trip inside one flip, and
-        // only the flip's first edge may close a level
-        if (edge_seen && opened_by_flip == edge_flip && !(edge_flip && flip_edge)) begin
-          if (low_last) begin
+        // PZP can ring back across the trip inside one flip or just after
+        // it, and only the flip's first edge may close a level
+        if (edge_seen && opened_by_flip == edge_flip && !(edge_flip && flip_edge) && plausible) begin
+          // From reset the swing need not be centred on the trip, so the
+          // transducer's own levels differ. Two flips lie half a period apart
+          // whatever the level, and one such level stands for both, or the
+          // chain would mix it with an uneven level from before.
+          if (edge_flip) begin
+            length_low  <= since_edge;
+            length_high <= since_edge;
+            valid_low   <= 1'b1;
+            valid_high  <= 1'b1;
+          end else if (low_last) begin
             length_low <= since_edge;
             valid_low  <= 1'b1;
           end else begin
@@ -193,6 +224,12 @@ module flip_cal #(
         opened_by_flip <= edge_flip;
         flip_edge      <= edge_flip;
         since_edge     <= '0;
+      end else if (stalled) begin
+        // measure afresh, with the timeout counted from here
+        since_edge <= '0;
+        edge_seen  <= 1'b0;
+        valid_high <= 1'b0;
+        valid_low  <= 1'b0;
       end else if (restart_fire && start && since_edge >= 14'(TIMEOUT)) begin
         // a timeout flip opens no level, so its own edge starts a fresh one
         since_edge <= '0;
@@ -233,16 +270,15 @@ module flip_cal #(
   // cannot stand for the other
   wire        predicted   = valid_high && valid_low;
 
-  logic chained;
-  wire  armed = since_conduction >= period && !ad_on;
+  wire armed = since_conduction >= period && !ad_on;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       chained <= 1'b0;
-    else if (conduction_end || !armed)
+    else if (conduction_end || !armed || stalled)
       chained <= 1'b0;
     else if (start)
-      chained <= 1'b1;
+      chained <= predicted;
   end
 
   always_comb begin

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -237,3 +238,12 @@ def test_folder_without_logs_fails(tmp_path):
     (tmp_path / "nvc.log").write_text("nvc_drop_v = 0.017\n")
     with pytest.raises(MeasurementError, match="analysis time"):
         blockparams.cpu_seconds(tmp_path)
+
+
+def test_deck_text_resolves_the_project_root():
+    text = blockparams.deck_text("title\n.include $ROOT/spice/flip_sw_wells.spice\n.param vrail=3\n", "h.spice", "n.spice",
+                                 {"vrail": 1.5})
+    root = Path(blockparams.__file__).resolve().parents[1]
+    assert f".include {root}/spice/flip_sw_wells.spice" in text
+    assert (root / "spice" / "flip_sw_wells.spice").is_file()
+    assert "$ROOT" not in text and ".param vrail=1.5" in text

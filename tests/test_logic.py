@@ -27,6 +27,7 @@ def test_parse_known_answer():
     assert events["restart_chain"] == 8
     assert events["start"] == 78
     assert events["enable"] == 1
+    assert events["restart_no_progress"] == 12
     assert len(events) == len(logic.CHECKS)
 
 

@@ -48,6 +48,24 @@ def test_nominal_calibration_settles(nominal, tmp_path):
     assert model.settle_flips([flip["code_after"] for flip in table], optimum, 32) <= 16
 
 
+# a long flip half period (38.5 us) and a weak excitation: the second flip leaves Cp
+# just short of the trip, where the clamp current lifts PZP across it and back
+def test_weak_restart_meets_the_ringback_and_conducts(nominal, tmp_path):
+    params = dict(nominal, cp_f=150e-9, voc_v=0.7)
+    period = 1e6 / params["freq_hz"]
+    _, table = model.run(params, tmp_path, "calibrate", flips=12, cycle_limit=8)
+    assert 0.7 < table[1]["v_after"] < params["pzp_trip_v"]
+    conducting = [flip for flip in table if abs(flip["v_before"]) > 0.95 * params["vr_v"]]
+    assert conducting and conducting[0]["time_us"] < 5 * period
+    gaps = [later["time_us"] - earlier["time_us"] for earlier, later in zip(table, table[1:])]
+    assert min(gaps) > period / 4
+
+
+def test_negative_kick_fails_in_the_model(nominal, tmp_path):
+    with pytest.raises(MeasurementError):
+        model.run(nominal, tmp_path, "fixed", code=31, cycles=2, pzp_kick_ohm=-1)
+
+
 def test_turned_comparator_runs_to_a_limit(nominal, tmp_path):
     params = dict(nominal, zc_sign_positive=0, zc_sign_negative=1)
     table = model.calibrate(params, tmp_path, 64)
