@@ -159,3 +159,51 @@ says that it has not yet run. Results quote the runs named in the README.
        run's own voltages gives 6.29 x. doc/notes/sshi-gap-late-flip.md.
      - The power bench prints flip_delay_us, source_share_pct, sshi_run_ratio, conduction_drop_mv and
        after_flip_share at every corner and VR. Run: the clean-clone run of the README.
+   * - Common-mode kick at the flip start. Typical, VR = 3.0 V, the flip that starts with PZN high: closing
+       both devices in 2 ns charged LX, S and the p-well from PZN, so PZP fell to -1.16 V while the NVC's
+       NMOS carried 15 mA from VSS and 15 mA left the VR pin. In the whole-IP run a second dip of -0.41 V
+       followed in every flip from PZP high, as PZP floated past zero against the PZN side's capacitance.
+     - severe
+     - Each switch gate first rises through 100 kohm, so the high-side device's gate-drain capacitance holds
+       the gate while LX and S charge at 0.2 to 0.8 mA, and the 80 um pull-up takes over after a 400 kohm,
+       1.3 pF delay; switch-off stays at 2 ns. A MIM capacitor from PZP to VSS in nvc balances the two sides.
+       doc/notes/flip-start-common-mode.md.
+     - pz_min (own row, every corner at VR = 1.5, 3.0 and 4.0 V) and benches/blocks/flip_start.sp. Run:
+       block_flip_start at the three corners and VR, first edge at -0.011 to -0.18 V and the VR pin at
+       0.13 mA; pz_min in the power runs of this release before CI, -0.28 V at typical and -0.33 V at slow
+       with 14.6 pF, then -0.24, -0.29 and -0.17 V at typical, slow and fast with 10.9 pF (README).
+   * - The switch is an eighth of the flip loop: 2.75 ohm in 22.8 ohm, eta 0.697 against 0.730 for the
+       inductor alone.
+     - moderate
+     - Both devices widened to 3.6 mm, the bootstrap to 233 pF (20.3 times the 11.4 pF of the gates, read
+       from a gate-charge run), the clamps rated for 60 mA.
+     - flip (every corner) and flip_efficiency_drawn. Run: the schematic flip bench reads 1.41 ohm and eta
+       0.713 at typical; the drawn switch with its metal, 1.52 ohm by hand. flip_efficiency_drawn has no
+       figure yet (signoff/pending).
+   * - Well devices in drawn leaves: the NPNs and well diodes of flip_sw, the diodes on BOOT and the PNPs of
+       ad_pass would fail LVS once drawn, and deleting them loses the NPN of the slow, hot flip.
+     - severe
+     - spice/flip_sw_wells.spice, flip_drv_wells.spice and ad_pass_wells.spice, instantiated beside their
+       leaves in every simulated level; flip_sw's well devices carry the kit's DC current with no floor
+       capacitance, which Magic extracts.
+     - LVS of nvc, ad_pass and flip_sw. Run: flip bench and cold start equal before and after the move
+       (README), rectifier configuration SIGNOFF PASS.
+   * - Finger-by-finger extraction triples the whole-IP run time.
+     - severe
+     - layout/merge.tcl joins identical parallel fingers of the power leaves with Magic's merge and keeps
+       every capacitor; the matched leaves stay per finger.
+     - Run: ad_comp 90 devices to 25 with its 90 capacitors; nvc and ad_pass merged, LVS-matched; the
+       20 ms power run at typical on the drawn nvc and ad_pass took 105 to 108 CPU s.
+   * - No run sees the metal of the flip path.
+     - moderate
+     - flip_sw drawn with LX and PZN on fourth- and fifth-metal plates, and its own configuration.
+     - Not yet covered: with resistance extracted the one-flip bench does not finish (signoff/pending).
+   * - A ringback after the flip window turns the restart into a storm of flips (fast corner, half period
+       38.5 us, weak excitation: 176 flips in 167 ms, no conduction).
+     - severe
+     - Edges inside a flip's lockout belong to the flip, short levels are refused inside a chain, and a
+       chain whose flip moved nothing falls back to the timeout; the model's PZP kicks at switch-off.
+       doc/notes/restart-ringback-storm.md.
+     - logic bench checks restart_ringback_late and restart_no_progress (27 failures on the old logic, 0
+       on the new), and the recorded run restart_weak_fast. Run: `signoff sim ... restart_weak --corner
+       fast` by hand, conduction after 4.46 cycles, flips at least 0.50 of a period apart.

@@ -65,8 +65,8 @@ foreach {x y1 y2} [list $xl 0.4 4.5 $xl 15.3 16.6 $xl 19.9 24.0 $xr 0.4 4.5 $xr 
     vias via2 [expr {$x - 2.4}] $y1 [expr {$x + 2.4}] $y2
 }
 
-# balance capacitor on PZP, eight 30 um units; bottom plates on VSS
-device CBAL cap_mim_m3_1 0 65.52 71.6 w 30 l 30 nx 4 ny 2
+# balance capacitor on PZP, six 30 um units; bottom plates on VSS
+device CBAL cap_mim_m3_1 0 48.99 71.6 w 30 l 30 nx 3 ny 2
 
 # PZP up its third-metal column to the first top plate
 rect m3 [expr {$xl - 2.5}] 24.1 [expr {$xl + 2.5}] 38.0
@@ -74,21 +74,21 @@ vias via3 [expr {$xl - 2.3}] 35.0 [expr {$xl + 2.3}] 37.8
 rect m4 [expr {$xl - 2.5}] 34.8 [expr {$xl + 2.5}] 45.0
 
 # top plates joined on fifth metal
-rect m5 0.4 69.5 129.2 74.5
-foreach x1 {0.395 33.455 66.515 99.575} {
+rect m5 0.4 69.5 96.2 74.5
+foreach x1 {0.395 33.455 66.515} {
     vias via4 [expr {$x1 + 1.5}] 70.0 [expr {$x1 + 28.1}] 74.0
 }
 
 # bottom-plate strips joined above the array, down the right side to the VSS bar
-foreach x1 {31.34 64.4 97.46 130.52} {
+foreach x1 {31.34 64.4 97.46} {
     rect m4 $x1 103.0 [expr {$x1 + 0.52}] 107.0
 }
-rect m4 31.34 106.0 135.0 108.0
-rect m4 133.0 5.4 135.0 108.0
-rect m3 133.0 5.4 135.0 9.7
-vias via3 133.2 5.6 134.8 9.5
-vias via2 133.2 5.6 134.8 9.5
-rect m2 32.7 5.4 135.0 9.7
+rect m4 31.34 106.0 102.0 108.0
+rect m4 100.0 5.4 102.0 108.0
+rect m3 100.0 5.4 102.0 9.7
+vias via3 100.2 5.6 101.8 9.5
+vias via2 100.2 5.6 101.8 9.5
+rect m2 32.7 5.4 102.0 9.7
 
 pin PZP 1 m3 [expr {$xl - 2.5}] 12.0 [expr {$xl + 2.5}] 14.0
 pin PZN 2 m3 [expr {$xr - 2.5}] 12.0 [expr {$xr + 2.5}] 14.0

@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 540 350 0 1 {name=l14 lab=PZN}
 C {devices/lab_pin.sym} 500 320 0 0 {name=l15 lab=PZP}
 C {devices/lab_pin.sym} 540 320 0 1 {name=l16 lab=VNVC}
 T {14 mv at 126 ua with 1.5 v drive, slow cold} 610 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 540 0 0 {name=CBAL model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 540 0 0 {name=CBAL model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 100 510 0 1 {name=l17 lab=PZP}
 C {devices/lab_pin.sym} 100 570 0 1 {name=l18 lab=VSS}
-T {14.6 pf balances the 60 pf of pzn, lx and s, so pzp stays above -0.3 v as a flip passes zero} 190 520 0 0 0.2 0.2 {}
+T {10.9 pf balances the capacitance of pzn, lx and s, so neither terminal floats below -0.3 v as a flip passes zero} 190 520 0 0 0.2 0.2 {}

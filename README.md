@@ -18,6 +18,17 @@ enkflipbridge is a parallel-SSHI rectifier for a piezoelectric transducer, for t
 
 ## Results
 
+The circuit has since changed: the switch is 3.6 mm a device with a gentle first edge of its gates, nvc carries a balance capacitor, the well devices moved into spice/*_wells.spice, and nvc, ad_pass, flip_sw and flip_drv are drawn, of which the whole-IP benches simulate the extracted nvc and ad_pass (merged fingers) and the schematics of flip_sw and flip_drv (signoff/pending). The power bench on this circuit (`signoff sim signoff/enkflipbridge.toml power --corner C --at vdd=1.5,3.0,4.0` at each corner, run before the landing's CI) reads:
+
+| Corner | Net power over Pavs, VR = 1.5 / 3.0 / 4.0 V | Least PZP or PZN voltage (pz_min, at least -0.3 V) | VR pin's peak in flips | Control current at 3.0 V | Code | CPU of the 20 ms run |
+|---|---|---|---|---|---|---|
+| typical | 4.50 / 6.63 / 6.59 | -0.241 V | 0.23 mA | 0.206 uA | 32 | 116 to 134 s |
+| slow | 4.48 / 6.63 / 6.60 | -0.291 V | 0.24 mA | 0.188 uA | 32 (33 at 1.5 V) | 106 to 134 s |
+| fast | 4.49 / 6.55 / 6.47 | -0.170 V | 0.22 mA | 0.265 uA | 32 | 108 to 110 s |
+
+At typical and VR = 3.0 V the voltage each flip leaves is 0.714 VR (after_flip_share, against 0.699 with the 1.8 mm switch), and the SSHI expression on the run's own voltages gives 6.85 x against 6.63 x net. The flip starts 209 us after the source current's zero, so the source moves 98.86% of 2 Cp Voc between flips (0.14 x), and the control current takes 0.06 x, which leaves 0.02 x, about the charge that the worst interval between flips loses (0.20%). The table below is from the clean-clone run of f180043, on the earlier circuit.
+
+
 Every figure below comes from the full sign-off run `signoff run signoff/enkflipbridge.toml` that `.ci/run` made on a clean clone of commit f180043 on 2026-12-23 (SIGNOFF PASS, with the three planted faults caught; the core configuration signoff/enkflipbridge_core.toml ended in SIGNOFF PASS). Every whole-IP bench simulates the extracted netlists of ad_comp and bias (the drawn core) with the schematic netlists of the other blocks; the rows that the table marks "core" judge the extracted core alone. Corners are typical (tt, 27 C, VDD 1.8 V), slow (ss, 0 C, VDD 1.62 V) and fast (ff, 70 C, VDD 1.98 V), with VR at 3.0 V unless the row says otherwise. The datasheet, [doc/datasheet.md](doc/datasheet.md), has every row with its description, the SSHI account, the logic's figures, the model's parameters and the plots.
 
 | Row | Limit | Typical | Slow | Fast | Netlist | Status |
@@ -76,20 +87,30 @@ The whole of `.ci/run` took 22.2 minutes on 8 cores for this run, with nothing e
 
 | Cell | Ports | Function |
 |---|---|---|
-| nvc | PZP PZN VNVC VSS | Cross-coupled NVC, 9.8 mV drop at 126 uA (typical, VR = 3.0 V, the model bench's nvc deck in the run above), 25.2 mV at VR = 1.5 V, slow and cold (crossing bench, doc/notes/nvc-low-rail.md); schematic |
-| ad_pass | VNVC VR GATE VSS | 300 um / 0.5 um PMOS pass, body switched to the higher of VNVC and VR, with the kit's vertical PNPs to VSS |
+| nvc | PZP PZN VNVC VSS | Cross-coupled NVC, 9.8 mV drop at 126 uA (typical, VR = 3.0 V, the model bench's nvc deck in the run above), 25.2 mV at VR = 1.5 V, slow and cold (crossing bench, doc/notes/nvc-low-rail.md), with a 10.9 pF MIM from PZP to VSS that balances the switch's capacitance on PZN through a flip. Drawn |
+| ad_pass | VNVC VR GATE VSS BODY | 300 um / 0.5 um PMOS pass, body switched to the higher of VNVC and VR; its vertical PNPs are in spice/ad_pass_wells.spice. Drawn |
 | ad_comp | VNVC VR GATE ON IB VCC VSS | Common-gate comparator driving GATE as a linear loop at a +6 mV threshold; ON is high while the pass conducts and falls below 0.1 to 0.4 uA. Drawn |
 | bias | VCC VSS IBAD IBZC | Beta multiplier on res_high_po_0p35 with start-up; sources about 50 nA into each IB pin. Drawn |
 | zc_comp | LX PZN EN FLIP SIGN IB VCC VDD VSS | Sign of the residual current, sampled about 150 ns after FLIP falls and held on SIGN; each input divider has its own foot switch, so nothing joins LX and PZN while EN is low |
-| flip_drv | FLIPX FLIPN GX GN S VCC VDD VSS | Bootstrapped gate drivers floating on S, with S held at VSS between flips, and through 294 kohm while the logic rail is off |
-| flip_sw | LX PZN GX GN S VR VSS | Two 1.8 mm NMOS on S in a deep n-well on VR, LX clamps to VSS and VR |
+| flip_drv | FLIPX FLIPN GX GN S VCC VDD VSS BOOT | Bootstrapped gate drivers floating on S, with S held at VSS between flips, and through 294 kohm while the logic rail is off. Each gate first rises through 100 kohm, so that LX and S charge at under 1 mA, and the 80 um pull-up takes over 330 to 660 ns later; switch-off stays at 2 ns. 233 pF bootstrap, 20 times the switch gates. Its well diodes are in spice/flip_drv_wells.spice |
+| flip_sw | LX PZN GX GN S VR VSS | Two 3.6 mm NMOS on S in a deep n-well on VR, LX clamps to VSS and VR rated for 60 mA; its vertical NPNs and well diodes are in spice/flip_sw_wells.spice. Drawn |
 | ls_down | A Y VDD VSS | Thick-oxide inverter on VDD; ON becomes AD_ON_N and PZP becomes PZP_LOW |
 
-ad_pass has a VSS port for the collectors of its PNPs. Because ls_down inverts, flip_cal takes the active diode's state as ad_on_n.
+Because ls_down inverts, flip_cal takes the active diode's state as ad_on_n.
 
-## Drawn core
+## Drawn leaves
 
-ad_comp and bias are drawn by two Magic Tcl scripts, layout/ad_comp.tcl and layout/bias.tcl, which place the kit's own devices through Magic's device generators and wire them by hand. `make layout` writes build/layout/ad_comp.gds and bias.gds. The 7 + 7 input units of ad_comp form one common-centroid row with dummies at its ends and centre, the 10 and 11 sink units are interdigitated with end dummies, the mirrors of both cells sit side by side, and guard rings surround the core. The configuration signoff/enkflipbridge_core.toml holds them to zero DRC errors, an LVS match and the offset row on the extracted netlist, and every bench of signoff/enkflipbridge.toml simulates the extracted core. The wire loads in spice/enkflipbridge.spice stand for the wires between the core and the blocks that are not drawn yet.
+Six leaves are drawn by short Magic Tcl scripts in layout/, which place the kit's devices through Magic's device generators and wire them by hand, with the shared procedures of layout/draw.tcl. `make layout` writes build/layout/CELL.gds for ad_comp, bias, nvc, ad_pass and flip_sw, and build/merged/CELL.spice for the power leaves, in which layout/merge.tcl joins identical parallel fingers with Magic's own ext2spice merge and keeps every extracted capacitor. The matched leaves (ad_comp, bias) stay finger by finger, because kit devices copied with m share one mismatch draw.
+
+| Leaf | Layout | Configuration | Netlist in the whole-IP benches |
+|---|---|---|---|
+| ad_comp, bias | input units and mirrors common-centroid with dummies, guard rings | signoff/enkflipbridge_core.toml (offset) | extracted, per finger |
+| nvc | the pairs side by side, the NMOS in a p+ ring on VSS inside an n-well ring, the balance capacitor as six MIM units | signoff/enkflipbridge_rectifier.toml (reverse charge), signoff/enkflipbridge_flip.toml | extracted, merged |
+| ad_pass | 30 fingers with the body switches in the same well, a p+ ring on VSS | signoff/enkflipbridge_rectifier.toml | extracted, merged |
+| flip_sw | six rows of LX and PZN finger pairs sharing S strips in one deep n-well on VR, LX and PZN plates on the fourth and fifth metals, each clamp in its own ring | signoff/enkflipbridge_flip.toml (flip efficiency) | extracted, merged |
+| flip_drv, zc_comp, ls_down | not drawn | | schematic |
+
+A leaf holds only the devices that its layout draws. The well devices that silicon has and no layout draws as a device (the vertical NPNs of flip_sw's drains, the p-well and deep n-well diodes of flip_sw and flip_drv, the vertical PNPs of ad_pass) are subcircuits in spice/*_wells.spice, which spice/enkflipbridge.spice and the block benches instantiate beside their leaves. Magic writes the floor of each well junction as a capacitor, so the devices of spice/flip_sw_wells.spice carry the kit's DC current with no floor capacitance and keep only the sidewalls, which Magic leaves out. Moving the well devices out of the leaves changed nothing at the old sizes: the typical flip bench read the same VR charge (1.39 pC and -6.44 pC in the two polarities, -5.54 nC at code 24) and the cold start the same 43.5 ms before and after (`signoff sim` of block_flip_one at typical and of coldstart at slow, on 62b17c4 and on the moved netlists).
 
 ![Drawn core](doc/core.png)
 

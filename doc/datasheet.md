@@ -26,16 +26,19 @@ The other corners are slow (ss, 0 C, VDD = 1.62 V, resistors and capacitors high
 | VDD | 1.62 | 1.98 | V |
 | Temperature | 0 | 70 | C |
 | CLK | | 1 | MHz |
-| Cp | | 100 | nF |
+| Cp, with L = 1 mH | 56 | 220 | nF |
+| Flip loop's characteristic impedance sqrt(L / Cp) | 67 | | ohm |
 | Vibration frequency | | 100 | Hz |
 
 VR above 4.0 V would take the switch's bootstrapped gate past the 5.5 V limit of the thick oxide. The flip width and the restart timing count CLK periods, so the clock must be 1 MHz for the code range of 16 to 47 to span the inductor's half period.
+
+The code window serves a damped half period h = pi sqrt(L Cp) of 23.5 to 47 us, which with the 1 mH inductor is Cp from 56 to 220 nF. The sign rule settles on any odd multiple of h, and with no vibration the restart flips walk the code on zc_comp's offset toward the end of its window, so a transducer whose full period 2 h is shorter than 47 us (Cp under 56 nF) can lock the code at 47 on three half periods after a silence, where no flip inverts Cp. The flip current peaks at VR / sqrt(L / Cp), which the 60 mA rating of the switch and its clamps holds to sqrt(L / Cp) of at least 67 ohm at VR = 4.0 V.
 
 ## Pins
 
 | Pin | Type | Direction | Range | Function |
 |---|---|---|---|---|
-| PZP, PZN | signal | inout | -0.7 V to VR + 0.7 V | Transducer terminals; the inductor connects PZP to LX |
+| PZP, PZN | signal | inout | -0.3 V to VR + 0.7 V | Transducer terminals; the inductor connects PZP to LX. Neither terminal falls below -0.3 V through a flip (pz_min row) |
 | LX | signal | inout | -0.7 V to VR + 0.7 V | Switch node, the inductor's other end |
 | VR | power | output | 0 to 4.0 V | Rectified rail, to the storage capacitor Cr |
 | VCC | power | input | 0 to 4.0 V | Control supply, tied to VR outside the IP |
@@ -194,7 +197,7 @@ The drawn core, ad_comp (left) and bias, from the GDS that `make layout` builds 
 
 In the run above both configurations ended in SIGNOFF PASS and every row of the specification was measured and met at every corner that it names; the three planted faults of signoff/enkflipbridge.toml and the one of signoff/enkflipbridge_core.toml were each caught. signoff/pending, which CI prints, then held one row, for this datasheet, which was not yet written; it holds none now. The whole of `.ci/run` took 22.2 minutes on 8 cores in that run. The clean-clone run of 6ea8941 printed the same table, ended in SIGNOFF PASS for both configurations with every planted fault caught, and took 22.7 minutes. What remains open in the design:
 
-- Only ad_comp and bias are drawn. The other blocks (nvc, ad_pass, zc_comp, flip_drv, flip_sw, ls_down) are simulated from their schematic netlists, with wire loads in spice/enkflipbridge.spice standing for the wires between them and the core.
+- The table above describes the circuit of f180043. The present circuit (3.6 mm switch with a gentle first gate edge, balance capacitor on PZP, drawn nvc, ad_pass, flip_sw and flip_drv) is described in the README with the power runs made for it; the whole-IP benches simulate the extracted nvc and ad_pass and the schematics of flip_sw, flip_drv, zc_comp and ls_down, with wire loads in spice/enkflipbridge.spice standing for the wires between the blocks. signoff/pending lists what is open.
 - The flip starts about 200 us after the source current's zero, which costs about 2% of the output (see above).
 - flip_cal has no clock gating; the flow's estimate of its power is 11.6 uW from VDD at 1 MHz.
 - The hold slack at the fast corner is 0.098 ns with the 5% derate.
