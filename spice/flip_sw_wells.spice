@@ -19,8 +19,12 @@ dpw S VR flip_sw_pw2dn area=6830 pj=357.9
 ddnw VSS VR flip_sw_ps2dn area=8247 pj=366.2
 
 * sky130_fd_pr__npn_05v5_W1p00L2p00 of the kit's combined/continuous/models_bjt.spice,
-* with its corner terms and no mismatch; cje, cjc and cjs are zero because the
-* emitter junction is the switch's drain and the other two are the wells' floors
+* with the process corner terms of its sheet resistances and no mismatch; cje, cjc
+* and cjs are zero because the emitter junction is the switch's drain and the other
+* two are the wells' floors
+* dkisnpn1x2 and dkbfnpn1x2 are the kit's nominal values, because signoff's header
+* leaves out the kit's montecarlo parameters that define them; the npn's own
+* corner spread is therefore not simulated
 .param dkisnpn1x2=9.0950e-01 dkbfnpn1x2=9.6759e-01
 .param var_is={1/sw_func_rdn**2} var_bf={(sw_func_pw_rs*sw_pw_rs_mc)**2.2}
 .model flip_sw_npn npn level=1 tref=30 dcap=2
