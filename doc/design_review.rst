@@ -207,3 +207,8 @@ says that it has not yet run. Results quote the runs named in the README.
      - logic bench checks restart_ringback_late and restart_no_progress (27 failures on the old logic, 0
        on the new), and the recorded run restart_weak_fast. Run: `signoff sim ... restart_weak --corner
        fast` by hand, conduction after 4.46 cycles, flips at least 0.50 of a period apart.
+   * - Datasheet ranges: the LX clamp exceeds VR + 0.7 V, the first flip after reset takes PZP below
+       -0.3 V, and restart fails below 42 Hz.
+     - moderate
+     - Pin ranges and frequency restated.
+     - Run: restart, slow, terminals saved; restart at 20 Hz.

@@ -28,9 +28,9 @@ The other corners are slow (ss, 0 C, VDD = 1.62 V, resistors and capacitors high
 | CLK | | 1 | MHz |
 | Cp, with L = 1 mH | 56 | 220 | nF |
 | Flip loop's characteristic impedance sqrt(L / Cp) | 67 | | ohm |
-| Vibration frequency | | 100 | Hz |
+| Vibration frequency | 100 | 100 | Hz |
 
-VR above 4.0 V would take the switch's bootstrapped gate past the 5.5 V limit of the thick oxide. The flip width and the restart timing count CLK periods, so the clock must be 1 MHz for the code range of 16 to 47 to span the inductor's half period.
+VR above 4.0 V would take the switch's bootstrapped gate past the 5.5 V limit of the thick oxide. Every restart run of the project that reached conduction is at 100 Hz, the specification's frequency, so that is also the lowest that the table gives; below about 42 Hz the restart does not work as designed (Operation). The flip width and the restart timing count CLK periods, so the clock must be 1 MHz for the code range of 16 to 47 to span the inductor's half period.
 
 The code window serves a damped half period h = pi sqrt(L Cp) of 23.5 to 47 us, which with the 1 mH inductor is Cp from 56 to 220 nF. The sign rule settles on any odd multiple of h, and with no vibration the restart flips walk the code on zc_comp's offset toward the end of its window, so a transducer whose full period 2 h is shorter than 47 us (Cp under 56 nF) can lock the code at 47 on three half periods after a silence, where no flip inverts Cp. The flip current peaks at VR / sqrt(L / Cp), which the 60 mA rating of the switch and its clamps holds to sqrt(L / Cp) of at least 67 ohm at VR = 4.0 V.
 
@@ -38,8 +38,8 @@ The code window serves a damped half period h = pi sqrt(L Cp) of 23.5 to 47 us, 
 
 | Pin | Type | Direction | Range | Function |
 |---|---|---|---|---|
-| PZP, PZN | signal | inout | -0.3 V to VR + 0.7 V | Transducer terminals; the inductor connects PZP to LX. Neither terminal falls below -0.3 V through a flip (pz_min row) |
-| LX | signal | inout | -0.7 V to VR + 0.7 V | Switch node, the inductor's other end |
+| PZP, PZN | signal | inout | -0.3 V to VR + 0.7 V in flips at the calibrated code; down to -0.83 V in the first flip after a reset (below) | Transducer terminals; the inductor connects PZP to LX. Through flips at the calibrated code neither terminal falls below -0.3 V (pz_min row). The first flip after a reset runs at the reset code 24, which opens the switch about 7 us before the 31.4 us half period of 1 mH and 100 nF ends, with much current left in the inductor, and takes PZP below -0.3 V (restart run below). A reset after a logic-rail outage also restarts at code 24; no run reads the terminals in that case |
+| LX | signal | inout | -0.7 V to VR + 1.43 V, the LX clamp at slow | Switch node, the inductor's other end. When the switch opens with current left in the inductor, that current lifts LX until the clamp to VR conducts (restart run below) |
 | VR | power | output | 0 to 4.0 V | Rectified rail, to the storage capacitor Cr |
 | VCC | power | input | 0 to 4.0 V | Control supply, tied to VR outside the IP |
 | VDD | power | input | 0, or 1.62 to 1.98 V | Logic rail; while it is off the IP is a plain active bridge |
@@ -51,11 +51,20 @@ The code window serves a damped half period h = pi sqrt(L Cp) of 23.5 to 47 us, 
 | CODE_IN0..5 | digital | input | VDD | Stored width code, accepted only from 16 to 47 |
 | CODE0..5 | digital | output | VDD | Present width code, in CLK periods |
 
+The terminal figures come from the restart bench at slow, VR = 3.0 V, Voc = 1.0 V, from reset with Cp discharged (`signoff sim signoff/enkflipbridge.toml restart --corner slow` on the circuit of 14dbd14, with flip_sw and flip_drv as schematics, on 2026-12-24), whose deck was run again with LX, PZP and PZN saved; the bench itself does not read the terminals. It conducted after 1.90 cycles, and the flip at each code, read from 0 to 100 us after the flip starts, gave:
+
+| Flip code | 24 (first after reset) | 25 | 26 | 27 | 28 |
+|---|---|---|---|---|---|
+| Least of PZP and PZN | -0.832 V (PZP, under -0.3 V for 0.70 us) | -0.290 V | -0.280 V | -0.290 V | -0.071 V |
+| Highest LX - VR | 1.434 V | 1.264 V | 1.422 V | 1.272 V | 0.032 V |
+
+LX reaches the clamp at the switch-off of the flips that leave current in the inductor; no run reads LX at VR = 1.5 or 4.0 V or at the other corners.
+
 ## Operation
 
 While VCC is below about 0.9 V the pass gate rests at VSS, so the pass PMOS conducts as a plain diode and the rail charges passively (cold start). From there the bias and the active diode's comparator take over, and the pass device conducts only while VNVC exceeds VR by the comparator's threshold.
 
-With VDD up, RST_N released and FLIP_EN high, each end of conduction starts a flip within 3 clocks. Both switch devices close together. The device downstream of the flip current opens after CODE clock periods, so that any residual current finishes through its body diode and Cp, and the other device opens 3 clocks later. zc_comp then reads whether LX stepped above or below PZN, and the code steps one up or down, saturating at 16 and 47. When conduction stops, for example after reset or a drop in vibration, flip_cal fires flips at the predicted voltage peaks, half a vibration period apart, and after 12 ms without an edge of PZP it fires one anyway, until conduction resumes.
+With VDD up, RST_N released and FLIP_EN high, each end of conduction starts a flip within 3 clocks. Both switch devices close together. The device downstream of the flip current opens after CODE clock periods, so that any residual current finishes through its body diode and Cp, and the other device opens 3 clocks later. zc_comp then reads whether LX stepped above or below PZN, and the code steps one up or down, saturating at 16 and 47. When conduction stops, for example after reset or a drop in vibration, flip_cal fires flips at the predicted voltage peaks, half a vibration period apart, and after 12 ms without an edge of PZP it fires one anyway, until conduction resumes. The levels of PZP_LOW are timed by the count that also runs this 12 ms timeout (TIMEOUT = 12000 clocks), and a timeout flip starts that count afresh, so a level longer than 12 ms, a half vibration period below about 42 Hz, is never measured: there every restart flip comes from the timeout, at an arbitrary phase of the vibration. A restart from reset with Cp discharged, Voc = 1.0 V and VR = 3.0 V fails at 20 Hz. The restart bench at typical with the transducer at 20 Hz (its command given `--freq 20 --cycles 3`, run once with `signoff sim` on 2026-12-24 on the circuit of 14dbd14, outside CI and the records) flipped 8 times, the closest 0.240 of a period (12 ms) apart, and the active diode did not conduct within 3 cycles.
 
 CODE_LOAD restores a stored calibration. It is taken only between flips and only within 16 to 47.
 
