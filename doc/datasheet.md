@@ -51,7 +51,7 @@ The code window serves a damped half period h = pi sqrt(L Cp) of 23.5 to 47 us, 
 | CODE_IN0..5 | digital | input | VDD | Stored width code, accepted only from 16 to 47 |
 | CODE0..5 | digital | output | VDD | Present width code, in CLK periods |
 
-The terminal figures come from the restart bench at slow, VR = 3.0 V, Voc = 1.0 V, from reset with Cp discharged (`signoff sim signoff/enkflipbridge.toml restart --corner slow` on the circuit of 14dbd14, with flip_sw and flip_drv as schematics, on 2026-12-24), whose deck was run again with LX, PZP and PZN saved; the bench itself does not read the terminals. It conducted after 1.90 cycles, and the flip at each code, read from 0 to 100 us after the flip starts, gave:
+The terminal figures come from the restart bench at slow, VR = 3.0 V, Voc = 1.0 V, from reset with Cp discharged (`signoff sim signoff/enkflipbridge.toml restart --corner slow` on the circuit of 14dbd14 on 2026-12-24: the whole IP with the extracted nvc, ad_pass, ad_comp and bias and the schematics of flip_sw, flip_drv, zc_comp and ls_down), whose deck was run again with LX, PZP and PZN saved; the bench itself does not read the terminals. It conducted after 1.90 cycles, and the flip at each code, read from 0 to 100 us after the flip starts, gave:
 
 | Flip code | 24 (first after reset) | 25 | 26 | 27 | 28 |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ LX reaches the clamp at the switch-off of the flips that leave current in the in
 
 While VCC is below about 0.9 V the pass gate rests at VSS, so the pass PMOS conducts as a plain diode and the rail charges passively (cold start). From there the bias and the active diode's comparator take over, and the pass device conducts only while VNVC exceeds VR by the comparator's threshold.
 
-With VDD up, RST_N released and FLIP_EN high, each end of conduction starts a flip within 3 clocks. Both switch devices close together. The device downstream of the flip current opens after CODE clock periods, so that any residual current finishes through its body diode and Cp, and the other device opens 3 clocks later. zc_comp then reads whether LX stepped above or below PZN, and the code steps one up or down, saturating at 16 and 47. When conduction stops, for example after reset or a drop in vibration, flip_cal fires flips at the predicted voltage peaks, half a vibration period apart, and after 12 ms without an edge of PZP it fires one anyway, until conduction resumes. The levels of PZP_LOW are timed by the count that also runs this 12 ms timeout (TIMEOUT = 12000 clocks), and a timeout flip starts that count afresh, so a level longer than 12 ms, a half vibration period below about 42 Hz, is never measured: there every restart flip comes from the timeout, at an arbitrary phase of the vibration. A restart from reset with Cp discharged, Voc = 1.0 V and VR = 3.0 V fails at 20 Hz. The restart bench at typical with the transducer at 20 Hz (its command given `--freq 20 --cycles 3`, run once with `signoff sim` on 2026-12-24 on the circuit of 14dbd14, outside CI and the records) flipped 8 times, the closest 0.240 of a period (12 ms) apart, and the active diode did not conduct within 3 cycles.
+With VDD up, RST_N released and FLIP_EN high, each end of conduction starts a flip within 3 clocks. Both switch devices close together. The device downstream of the flip current opens after CODE clock periods, so that any residual current finishes through its body diode and Cp, and the other device opens 3 clocks later. zc_comp then reads whether LX stepped above or below PZN, and the code steps one up or down, saturating at 16 and 47. When conduction stops, for example after reset or a drop in vibration, flip_cal fires flips at the predicted voltage peaks, half a vibration period apart, and after 12 ms without an edge of PZP it fires one anyway, until conduction resumes. The levels of PZP_LOW are timed by the count that also runs this 12 ms timeout (TIMEOUT = 12000 clocks), and a timeout flip starts that count afresh, so a level longer than 12 ms, a half vibration period below about 42 Hz, is never measured: there every restart flip comes from the timeout, at an arbitrary phase of the vibration. A restart from reset with Cp discharged, Voc = 1.0 V and VR = 3.0 V fails at 20 Hz. The restart bench at typical with the transducer at 20 Hz (its command given `--freq 20 --cycles 3`, run once with `signoff sim` on 2026-12-24 on the circuit of 14dbd14, on the same netlists as the restart run under Pins, outside CI and the records) flipped 8 times, the closest 0.240 of a period (12 ms) apart, and the active diode did not conduct within 3 cycles.
 
 CODE_LOAD restores a stored calibration. It is taken only between flips and only within 16 to 47.
 
@@ -211,3 +211,4 @@ In the run above both configurations ended in SIGNOFF PASS and every row of the 
 - flip_cal has no clock gating; the flow's estimate of its power is 11.6 uW from VDD at 1 MHz.
 - The hold slack at the fast corner is 0.098 ns with the 5% derate.
 - The model's control current is the between-flips figure of its supply bench, 0.05 uA below the whole-IP average at typical.
+- LX has been read only at VR = 3.0 V and the slow corner (Pins). At VR = 4.0 V the same clamp voltage would put about 5.4 V from drain to gate on zc_comp's foot switches, which float with LX while EN is low, close to the 5.5 V limit of the thick oxide (doc/notes/zc-idle-leak.md); no run reads it.
